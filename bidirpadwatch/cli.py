@@ -17,12 +17,12 @@ def _extract(args, argv):
     if args.jobs < 1:
         raise InputError("--jobs must be at least 1")
     report, missed = extract.run(args.pad, args.corners, args.out, workers=args.jobs,
-                                 command="bidirpadwatch " + shlex.join(argv), executor=args.executor)
+                                 command="bidirpadwatch " + shlex.join(argv), executor=args.executor,
+                                 progress=sys.stderr.isatty())
     print(report)
-    for pad, corner in missed:
-        print(f"omitted from the library: {pad} at {corner}, interpolation between grid points "
-              f"misses after refinement")
-    return 0
+    for (pad, corner), text in missed.items():
+        print(f"omitted from the library: {pad} at {corner}: {text}")
+    return 1 if missed else 0
 
 
 # Commands with their own argument parsing: module, help

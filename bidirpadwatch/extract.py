@@ -7,6 +7,8 @@ import json
 import re
 import shutil
 import subprocess
+import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -116,6 +118,11 @@ def write_ibis(path, pads, columns, models, provenance):
     notes.append("Ramp: rising edge into 50 ohm to iovss, falling edge into 50 ohm to iovdd. "
                  "C_comp: mean of AC admittance at 10%, 50% and 90% of iovdd with the output "
                  "stage off.")
+    for pad in pads:
+        shares = ", ".join(f"{edge} to {fixture} {models[pad.name]['vt'][edge, fixture].tolerance:.3%}"
+                           for edge, fixture in models[pad.name]["vt"])
+        notes.append(f"{pad.name} V-T points: linear interpolation between them stays within "
+                     f"this share of the table's least swing: {shares}.")
     notes += provenance
     writer = Writer(IBIS_FILE, datetime.date.today().isoformat(),
                     f"bidirpadwatch {__version__}, ngspice runs of the IHP SG13G2 sg13g2_io pads", notes)
@@ -190,6 +197,36 @@ def liberty_first_jobs(headers, keys, grids, netlists):
     return jobs
 
 
+def edge_span(values, header):
+    """Seconds from the input's threshold to the output's settling, the slower edge of the two."""
+    return max(values["delay_rise"] + values["slew_rise"],
+               values["delay_fall"] + values["slew_fall"]) * header.time
+
+
+def edge_window(probe, load):
+    """Simulated time per edge at a load, from the probes at the first and last load.
+
+    The span is interpolated linearly in load and never falls below the span
+    at the first load, then widened by SETTLE_MARGIN.
+    """
+    low, high, span_low, span_high = probe
+    span = span_low + (span_high - span_low) * (load - low) / (high - low)
+    return lib.SETTLE_MARGIN * max(span, span_low)
+
+
+def worst_miss(worst):
+    """Table, error, bound and point of the worst interpolation miss, by its share of the bound."""
+    quantity, (error, allowed, point) = max(worst.items(), key=lambda item: item[1][0] / item[1][1])
+    return lib.TABLES[quantity], error, allowed / lib.SHARE, point
+
+
+def omission_text(arcs, header):
+    table, error, bound, point = worst_miss(arcs.worst)
+    return (f"{table} misses by {error * header.time * 1e12:.1f} ps between grid points "
+            f"({error / bound:.0%} of the arc bound, kept within {lib.SHARE:.0%} of it) at slew "
+            f"{point[0]:g}, load {point[1]:g}, after {lib.ROUNDS} refinements")
+
+
 def extract_liberty(runner, kit, pads, corners, netlists, plan, results):
     headers, keys, grids = plan
     count = 0
@@ -200,15 +237,11 @@ def extract_liberty(runner, kit, pads, corners, netlists, plan, results):
         spans = []
         for load in (arcs.loads[0], arcs.loads[-1]):
             job = _probe(pad, corner, header, netlists, arcs, load)
-            values = lib.arc_result(results[job.name], header)
-            spans.append(max(values["delay_rise"] + values["slew_rise"],
-                             values["delay_fall"] + values["slew_fall"]) * header.time)
+            spans.append(edge_span(lib.arc_result(results[job.name], header), header))
         windows[pad.name, corner.name] = (arcs.loads[0], arcs.loads[-1], spans[0], spans[1])
 
     def window(pad, corner, load):
-        low, high, span_low, span_high = windows[pad.name, corner.name]
-        span = span_low + (span_high - span_low) * (load - low) / (high - low)
-        return lib.SETTLE_MARGIN * max(span, span_low)
+        return edge_window(windows[pad.name, corner.name], load)
 
     # grid rounds: simulate what is new, check cell centres, refine
     missed = {}
@@ -241,7 +274,7 @@ def extract_liberty(runner, kit, pads, corners, netlists, plan, results):
             if not misses:
                 missed.pop((pad.name, corner.name), None)
                 continue
-            missed[pad.name, corner.name] = arcs.worst
+            missed[pad.name, corner.name] = omission_text(arcs, headers[corner.name])
             if round_number < lib.ROUNDS:
                 arcs.slews = lib.refine(arcs.slews, misses, 0)
                 arcs.loads = lib.refine(arcs.loads, misses, 1)
@@ -271,17 +304,35 @@ def extract_liberty(runner, kit, pads, corners, netlists, plan, results):
 # Command
 # ------------------------------------------------------------------------------
 
-def run(pad_text, corner_text, out, workers=2, options=DEFAULT_OPTIONS, command=None, executor=None):
-    pad_names, corner_names, out, kit, kit_files = parse_request(pad_text, corner_text, out)
+def staging_folder(out):
+    """A fresh folder beside out, which replaces out only when the run succeeds."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f".{out.name}.", suffix=".partial", dir=out.parent))
+    work.chmod(0o755)
+    return work
+
+
+def replace_folder(work, out):
+    """Move a finished run into place; the previous run at out is removed only after that."""
+    old = None
+    if out.exists():
+        old = Path(tempfile.mkdtemp(prefix=f".{out.name}.", suffix=".old", dir=out.parent))
+        out.rename(old / out.name)
+    work.rename(out)
+    if old is not None:
+        shutil.rmtree(old)
+
+
+def run(pad_text, corner_text, out, workers=2, options=DEFAULT_OPTIONS, command=None, executor=None,
+        progress=False):
+    pad_names, corner_names, final, kit, kit_files = parse_request(pad_text, corner_text, out)
     version = ngspice_version()
     cache = Cache.from_environment()
     pool = make_executor(executor, workers)
+    out = staging_folder(final)
     try:
         started = time.time()
 
-        if out.exists():
-            shutil.rmtree(out)
-        out.mkdir(parents=True)
         manifest = {
             "tool": f"bidirpadwatch {__version__}", "command": command, "pads": pad_names,
             "corners": corner_names, "options": options, "workers": workers,
@@ -297,9 +348,9 @@ def run(pad_text, corner_text, out, workers=2, options=DEFAULT_OPTIONS, command=
         netlists = netlist.build(kit, pad_names, out / "netlists")
         manifest["netlists"] = {path.name: sha256(path) for path in sorted(netlists.values())}
         runner = Runner(out, kit.spiceinit, workers=workers, options=options, cache=cache,
-                        kit_root=kit.root, version=version, executor=pool)
+                        kit_root=kit.root, version=version, executor=pool, progress=progress)
         provenance = [f"Made by: {command}" if command else "Made by: bidirpadwatch extract",
-                      f"Run folder {out.name}, started {manifest['started']}, {version}, "
+                      f"Run folder {final.name}, started {manifest['started']}, {version}, "
                       f"options {options}."]
 
         # one batch of every job that needs no earlier result
@@ -330,9 +381,16 @@ def run(pad_text, corner_text, out, workers=2, options=DEFAULT_OPTIONS, command=
                         jobs={"ibis": count, "liberty": len(first) - count + arc_jobs},
                         ran=tally.run, cached=tally.cached, ngspice_cpu_seconds=round(tally.cpu, 1),
                         cache=str(cache.folder),
-                        omitted=[f"{p}/{c}" for p, c in missed])
+                        omitted=[{"format": "liberty", "item": f"{p}/{c}", "error": text}
+                                 for (p, c), text in missed.items()])
         (out / MARKER).write_text(json.dumps(manifest, indent=1) + "\n")
-        report = write_report(out, pads, corners, columns, models, grids, missed, manifest)
+        report = write_report(out, final.name, pads, corners, columns, models, grids, missed, manifest)
+        replace_folder(out, final)
         return report, missed
+    except BaseException:
+        if out.exists():
+            print(f"bidirpadwatch: the unfinished run is kept in {out}; {final} is unchanged",
+                  file=sys.stderr)
+        raise
     finally:
         close_executor(pool)

@@ -4,9 +4,12 @@
 
 import os
 import shutil
+import sys
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from tqdm import tqdm
 
 from . import spice
 from .cache import job_key
@@ -79,7 +82,7 @@ class Runner:
     """Fills and runs jobs below root/jobs; a failed job stops the batch."""
 
     def __init__(self, root, spiceinit, workers=DEFAULT_WORKERS, options=DEFAULT_OPTIONS,
-                 cache=None, kit_root=None, version=None, executor=None):
+                 cache=None, kit_root=None, version=None, executor=None, progress=False):
         self.root = Path(root).resolve()
         self.spiceinit = Path(spiceinit)
         self.workers = workers
@@ -88,6 +91,7 @@ class Runner:
         self.kit_root = kit_root
         self.version = version
         self.executor = executor
+        self.progress = progress
         self.tally = Tally()
         if cache is not None and (kit_root is None or version is None):
             raise ValueError("a cached runner needs the kit root and the ngspice version")
@@ -137,6 +141,7 @@ class Runner:
             raise ValueError("job names must be unique")
         results = {}
         pool = self.executor or ThreadPoolExecutor(max_workers=self.workers)
+        bar = progress_bar(len(jobs)) if self.progress else None
         try:
             futures = {pool.submit(self.run_one, job): job for job in jobs}
             pending = set(futures)
@@ -154,7 +159,20 @@ class Runner:
                     self.tally.cached += result.cached
                     self.tally.run += not result.cached
                     self.tally.cpu += result.cpu
+                if bar is not None:
+                    bar.set_postfix(run=self.tally.run, cached=self.tally.cached, refresh=False)
+                    bar.update(len(done))
         finally:
+            if bar is not None:
+                bar.close()
             if self.executor is None:
                 pool.shutdown(wait=True)
         return results
+
+
+def progress_bar(total):
+    """Jobs done of a batch on a terminal; a log that is no terminal gets no control characters."""
+    if not sys.stderr.isatty():
+        return None
+    return tqdm(total=total, unit="job", desc="ngspice", file=sys.stderr, leave=False,
+                dynamic_ncols=True)

@@ -33,7 +33,7 @@ CONVENTIONS = (
     "slew_derate_from_library",
 )
 
-UNIT_SPELLING = {"pf": "pF", "ff": "fF", "nf": "nF"}
+UNIT_SPELLING = {"pf": "pF", "ff": "fF", "nf": "nF", "pw": "pW", "nw": "nW", "uw": "uW", "mw": "mW"}
 
 DEFAULT_CORNERS = "typ,slow,fast"
 
@@ -337,8 +337,19 @@ def summarize(pad, corner_name, entries, units):
                str(worst.arc), worst.table, (worst.slew, worst.load), units)
 
 
-def compare(written_path, kit_path, corner_name):
-    """One row per written pad: median and worst error against the kit's tables."""
+@dataclass(frozen=True)
+class Pair:
+    written: object
+    kit: object
+    written_where: str
+    kit_where: str
+    units: tuple
+    written_cells: dict
+    kit_cells: dict
+
+
+def read_pair(written_path, kit_path):
+    """Both libraries, after the header check; every written pad must have a kit cell."""
     written_path, kit_path = Path(written_path), Path(kit_path)
     written = read_library(written_path, "written")
     kit = read_library(kit_path, "kit")
@@ -349,11 +360,24 @@ def compare(written_path, kit_path, corner_name):
     kit_cells = cells(kit, kit_where)
     if not written_cells:
         raise InputError(f"{written_where}: no cell")
-
-    rows = []
-    for pad, cell in written_cells.items():
+    for pad in written_cells:
         if pad not in kit_cells:
             raise InputError(f"{written_where}: pad {pad} has no cell in {kit_where}")
+    return Pair(written, kit, written_where, kit_where, units, written_cells, kit_cells)
+
+
+def compare(written_path, kit_path, corner_name):
+    """One row per written pad: median and worst error against the kit's tables."""
+    return compare_pair(read_pair(written_path, kit_path), corner_name)
+
+
+def compare_pair(pair, corner_name):
+    written, kit = pair.written, pair.kit
+    written_where, kit_where = pair.written_where, pair.kit_where
+    kit_cells, units = pair.kit_cells, pair.units
+
+    rows = []
+    for pad, cell in pair.written_cells.items():
         ours_arcs = arcs(cell, f"{written_where}, {pad}")
         kit_arcs = arcs(kit_cells[pad], f"{kit_where}, {pad}")
         if not ours_arcs:
@@ -375,6 +399,120 @@ def compare(written_path, kit_path, corner_name):
 
         rows.append(summarize(pad, corner_name, entries, units))
     return rows
+
+
+# ------------------------------------------------------------------------------
+# Load limit and leakage, compared but not gated
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Figure:
+    pad: str
+    corner: str
+    name: str
+    written: float
+    kit: float
+    unit: str
+
+    @property
+    def ratio(self):
+        return self.written / self.kit
+
+
+def positive(group, name, where):
+    value = attribute(group, name, where)
+    if value is None:
+        raise InputError(f"{where}: no {name}")
+    number = numbers(value, where, name)
+    if number.size != 1:
+        raise InputError(f"{where}: {name} must be one number")
+    if not number.item() > 0:
+        raise InputError(f"{where}: {name} is {number.item():g}, not a positive number")
+    return number.item()
+
+
+def max_capacitances(pair, pad, corner_name):
+    """max_capacitance of every written pin that ends a timing arc, beside the kit's."""
+    cell, kit_cell = pair.written_cells[pad], pair.kit_cells[pad]
+    kit_pins = {text(name): pin for pin in kit_cell.get_groups("pin") for name in pin.args}
+    driven = sorted({arc.pin for arc in arcs(cell, f"{pair.written_where}, {pad}")})
+    written_pins = {text(name): pin for pin in cell.get_groups("pin") for name in pin.args}
+    found = []
+    for pin in driven:
+        if pin not in kit_pins:
+            raise InputError(f"{pair.kit_where}: {pad} has no pin {pin}")
+        ours = positive(written_pins[pin], "max_capacitance", f"{pair.written_where}, {pad} pin {pin}")
+        theirs = positive(kit_pins[pin], "max_capacitance", f"{pair.kit_where}, {pad} pin {pin}")
+        found.append(Figure(pad, corner_name, f"max_capacitance {pin}", ours, theirs, pair.units[1]))
+    return found
+
+
+def group_label(when, supply):
+    state = f'when "{when}"' if when else "without when"
+    return f"leakage_power {state} for {supply}"
+
+
+def leakage_groups(cell, where):
+    """leakage_power values by (when, related_pg_pin); a group without when has when ''."""
+    found = {}
+    for group in cell.get_groups("leakage_power"):
+        supply = attribute(group, "related_pg_pin", where)
+        if supply is None:
+            raise InputError(f"{where}: a leakage_power group has no related_pg_pin")
+        when = "".join(text(attribute(group, "when", where, "")).split())
+        key = (when, text(supply))
+        label = group_label(*key)
+        if key in found:
+            raise InputError(f"{where}: {label} is given twice")
+        value = attribute(group, "value", where)
+        if value is None:
+            raise InputError(f"{where}: {label} has no value")
+        number = numbers(value, where, label)
+        if number.size != 1:
+            raise InputError(f"{where}: {label} must be one number")
+        found[key] = number.item()
+    if not found:
+        raise InputError(f"{where}: no leakage_power group")
+    return found
+
+
+def leakages(pair, pad, corner_name, label):
+    """Written leakage of every state and supply beside the kit's; the two sets must match."""
+    written_where, kit_where = f"{pair.written_where}, {pad}", f"{pair.kit_where}, {pad}"
+    ours = leakage_groups(pair.written_cells[pad], written_where)
+    theirs = leakage_groups(pair.kit_cells[pad], kit_where)
+    for keys, where, other in ((set(ours) - set(theirs), kit_where, "the written file"),
+                               (set(theirs) - set(ours), written_where, "the kit file")):
+        if keys:
+            raise InputError(f"{where}: no {group_label(*min(keys))}, which {other} gives")
+    found = []
+    for (when, supply), value in ours.items():
+        if theirs[when, supply] == 0:
+            raise InputError(f"{kit_where}: {group_label(when, supply)} is zero, so no ratio can be formed")
+        found.append(Figure(pad, corner_name, f"leakage {when or 'default'} {supply}",
+                            value, theirs[when, supply], label))
+    return found
+
+
+def leakage_label(pair):
+    """The leakage_power_unit both files state, spelled for the report."""
+    ours = unit(pair.written, "leakage_power_unit", pair.written_where)
+    theirs = unit(pair.kit, "leakage_power_unit", pair.kit_where)
+    if ours != theirs:
+        raise InputError(f"{pair.written_where}: leakage_power_unit is {ours[0]:g} {ours[1]}, "
+                         f"the kit file's is {theirs[0]:g} {theirs[1]}")
+    scale, label = theirs
+    label = UNIT_SPELLING.get(label, label)
+    return label if scale == 1 else f"x{scale:g} {label}"
+
+
+def figures(pair, corner_name):
+    label = leakage_label(pair)
+    found = []
+    for pad in pair.written_cells:
+        found += max_capacitances(pair, pad, corner_name)
+        found += leakages(pair, pad, corner_name, label)
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -405,6 +543,12 @@ def row_line(row):
             f" load {row.worst_point[1]:g} {load_label}  {verdict}")
 
 
+def figure_line(figure):
+    return (f"  {figure.pad:<24} {figure.corner:<5} {figure.name:<32}"
+            f"  written {figure.written:10.6g} {figure.unit}  kit {figure.kit:10.6g} {figure.unit}"
+            f"  ratio {figure.ratio:8.4g}  compared, not gated")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="bidirpadwatch kitcompare",
@@ -430,7 +574,8 @@ def main(argv=None):
             print(f"{corner.name:<5} kit file      {kit_path}")
             written_path = written_file(args.run_dir, corner).resolve()
             print(f"{corner.name:<5} written file  {written_path}")
-            rows = compare(written_path, kit_path, corner.name)
+            pair = read_pair(written_path, kit_path)
+            rows = compare_pair(pair, corner.name)
         except InputError as error:
             print(f"kitcompare: {corner.name}: {error}", file=sys.stderr)
             print(f"{corner.name:<5} not compared")
@@ -440,6 +585,17 @@ def main(argv=None):
             print(row_line(row))
             if not row.passed:
                 over.append(row)
+
+        # load limit and leakage
+        try:
+            found = figures(pair, corner.name)
+        except InputError as error:
+            print(f"kitcompare: {corner.name}: {error}", file=sys.stderr)
+            print(f"{corner.name:<5} max_capacitance and leakage not compared")
+            failed.append(f"{corner.name} max_capacitance and leakage")
+            continue
+        for figure in found:
+            print(figure_line(figure))
 
     # verdict
     reasons = [f"{row.pad} {row.corner} median {row.median:.2f}% over {MEDIAN_LIMIT_PERCENT:g}%" for row in over]

@@ -3,16 +3,44 @@
 # ==============================================================================
 
 import json
+import re
 import sys
 from pathlib import Path
 
-# Accuracy gates fail CI when missed; none may wait on the list
-ACCURACY = ("arcs", "reference", "kit-median", "unseen-points", "timed-paths")
+# Accuracy checks fail CI when missed. A row may name one only as a part that is
+# not built yet, or as the presence row of a part left out of the written files.
+ACCURACY = ("arcs", "reference", "kit-median", "median", "kitcompare", "unseen-points", "unseen",
+            "delay", "playback", "iv", "off-grid", "capacitance", "capcheck", "whole-path",
+            "timed-paths")
+
+# Row kinds of the project's own keys, with the words their reason starts with
+KINDS = {
+    "pad":     "not built yet",
+    "arc":     "not built yet",
+    "unbuilt": "not built yet",
+    "fault":   "not built yet",
+    "next":    "next release",
+    "tool":    "tool:",
+    "peer":    "",
+    "miss":    "",
+}
+PROJECT = "bidirpadwatch"
+
+# Presence rows, by the format of the written file that left the part out
+PRESENCE = {"liberty": "padlib:liberty:{item}/present", "ibis": "bidirpadwatch:ibis:{item}/present"}
+PRESENCE_KEY = re.compile(r"^(padlib:liberty|bidirpadwatch:ibis):(?P<item>[^/:\s]+/[^/:\s]+)/present$")
+
+MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps|ns|fF|pF|mA|uA)")
+MISS_WORDS = re.compile(r"\b(miss|misses|missed|off by|error of)\b", re.IGNORECASE)
 
 
 class PendingError(Exception):
     pass
 
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
 
 def read_rows(path):
     """(line number, key, reason) for every row; a row without a reason is an error."""
@@ -34,21 +62,66 @@ def read_rows(path):
     return rows
 
 
-def accuracy_rows(rows):
-    return [(n, k) for n, k, _ in rows if k.split(":")[1] in ACCURACY]
-
-
-def unlisted_omissions(rows, run):
-    """Pads left out of a written library whose row is missing from the list."""
+def omissions(run):
+    """Presence keys of every part that the run left out of its written files."""
     manifest = Path(run) / "manifest.json"
     if not manifest.is_file():
         raise PendingError(f"{manifest}: missing")
     try:
         omitted = json.loads(manifest.read_text())["omitted"]
-    except (ValueError, KeyError) as error:
-        raise PendingError(f"{manifest}: no list of omitted items ({error})") from None
-    keys = {k for _, k, _ in rows}
-    return [item for item in omitted if f"padlib:liberty:{item}/present" not in keys]
+        keys = {}
+        for entry in omitted:
+            keys[PRESENCE[entry["format"]].format(item=entry["item"])] = entry["error"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise PendingError(f"{manifest}: no readable list of omitted parts ({error!r})") from None
+    return keys
+
+
+# ------------------------------------------------------------------------------
+# Rules
+# ------------------------------------------------------------------------------
+
+def names_accuracy(key):
+    tokens = re.split(r"[:/]", key.lower())
+    return any(token == name or token.startswith(name + "-") for token in tokens for name in ACCURACY)
+
+
+def row_faults(key, reason):
+    """Why one row may not stand on the list; empty when it may."""
+    if PRESENCE_KEY.match(key):
+        if not MEASURED.search(reason):
+            return ["a presence row must carry the measured error of the part left out"]
+        return []
+    fields = key.split(":")
+    faults = []
+    if fields[0] == PROJECT:
+        kind = fields[1]
+        if kind not in KINDS:
+            faults.append(f"{kind} is no kind of row of the project ({', '.join(KINDS)})")
+        elif not reason.startswith(KINDS[kind]):
+            faults.append(f"a {kind} row's reason must start with '{KINDS[kind]}'")
+        elif KINDS[kind] == "not built yet" and MISS_WORDS.search(reason):
+            faults.append("a row of a part not built yet may not state a measured miss")
+    if names_accuracy(key) and not (fields[0] == PROJECT and fields[1] == "unbuilt"):
+        faults.append("an accuracy check may stand only as a part not built yet "
+                      f"({PROJECT}:unbuilt:NAME) or as the presence row of a part left out")
+    return faults
+
+
+def check(rows, omitted):
+    """Lines that fail the guard: bad rows, and presence rows and omissions that do not match."""
+    failures = []
+    presence = set()
+    for number, key, reason in rows:
+        for fault in row_faults(key, reason):
+            failures.append(f"line {number}: {key}: {fault}")
+        if PRESENCE_KEY.match(key):
+            presence.add(key)
+            if key not in omitted:
+                failures.append(f"line {number}: {key}: the run left no such part out")
+    for key in sorted(set(omitted) - presence):
+        failures.append(f"{key} is missing: the run left the part out ({omitted[key]})")
+    return failures
 
 
 def main(argv):
@@ -57,18 +130,14 @@ def main(argv):
         return 2
     try:
         rows = read_rows(argv[0])
-        accuracy = accuracy_rows(rows)
-        unlisted = unlisted_omissions(rows, argv[1])
+        failures = check(rows, omissions(argv[1]))
     except PendingError as error:
         print(f"pending: error: {error}", file=sys.stderr)
         return 2
-    for number, key in accuracy:
-        print(f"pending: line {number}: accuracy check {key} may not wait on the list")
-    for item in unlisted:
-        print(f"pending: {item} was left out of its library but has no row padlib:liberty:{item}/present")
-    verdict = "FAIL" if accuracy or unlisted else "PASS"
-    print(f"pending list: {verdict} ({len(rows)} rows)")
-    return 1 if accuracy or unlisted else 0
+    for failure in failures:
+        print(f"pending: {failure}")
+    print(f"pending list: {'FAIL' if failures else 'PASS'} ({len(rows)} rows)")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

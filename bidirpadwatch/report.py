@@ -49,8 +49,20 @@ def corner_spread(pads, columns, models):
     return lines
 
 
-def write_report(out, pads, corners, columns, models, grids, missed, manifest):
-    lines = [f"# Run {out.name}", "",
+def resampling(pads, models):
+    lines = ["V-T points are placed so that linear interpolation between them stays within the "
+             "share below of the table's least swing. The share starts at 0.05% and is widened only "
+             "where the row limit of the file's IBIS version binds.", "",
+             "| Pad | Edge | Fixture | Share of the least swing |", "|---|---|---|---|"]
+    for pad in pads:
+        for (edge, fixture), table in models[pad.name]["vt"].items():
+            lines.append(f"| {pad.name} | {edge} | {fixture} | {table.tolerance:.3%} |")
+    lines.append("")
+    return lines
+
+
+def write_report(out, name, pads, corners, columns, models, grids, missed, manifest):
+    lines = [f"# Run {name}", "",
              f"Made by `{manifest.get('command') or 'bidirpadwatch extract'}` with {manifest['ngspice']}, "
              f"options `{manifest['options']}`, {manifest['workers']} workers, "
              f"{sum(manifest['jobs'].values())} ngspice jobs in {manifest['wall_seconds']} s.", ""]
@@ -75,6 +87,7 @@ def write_report(out, pads, corners, columns, models, grids, missed, manifest):
                 f"| {model['ccomp'][column.name]['mean'] * 1e15:.1f} "
                 f"| {esd['gnd_clamp']['share']:.2%} | {esd['power_clamp']['share']:.2%} |")
     lines.append("")
+    lines += resampling(pads, models)
     lines += corner_spread(pads, columns, models)
 
     lines += ["## Liberty", "",
@@ -93,6 +106,8 @@ def write_report(out, pads, corners, columns, models, grids, missed, manifest):
             lines.append(f"| {pad.name} | {corner.name} | {len(arcs.slews)}x{len(arcs.loads)} | "
                          + " | ".join(cells) + f" | {written} |")
     lines.append("")
+    for (pad, corner), text in missed.items():
+        lines += [f"{pad} at {corner} is left out of its library: {text}.", ""]
     text = "\n".join(lines)
     (out / "report.md").write_text(text)
     return text

@@ -2,17 +2,16 @@
 Design review
 =============
 
-1 Findings
-==========
+1 Findings on the plan
+======================
 
-The plan was reviewed before design work by reviewers who had no part in it
-and who received only the requirements and the plan. A second set of cases was
-later found by reading the plan and the specification. Each finding is listed
-below with its failing case, its severity, the fix and the test or run that
-covers it. A covering part that is not built yet is named with its row in
-``signoff/pending``. The figures in the failing cases are those of the
-reviewers' own short runs, made outside the project, unless a row names a run
-of the project.
+The plan was reviewed before design work against the requirements alone, and a
+second set of cases was later found by reading the plan and the requirements.
+Each finding is listed below with its failing case, its severity, the fix and
+the test or run that covers it. A covering part that is not built yet is named
+with its row in ``signoff/pending``. Figures in a failing case name the run of
+the project that made them. Figures of the review's own short runs, made
+outside the project, are not repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -24,22 +23,25 @@ of the project.
      - Fix
      - Covered by
    * - R1
-     - sg13g2_IOPadTriOut16mA disabled at typ carries -34.7 mA at -3.3 V, of
-       which the ESD diodes carry 0.95 mA. Clamp tables from a diode-only
-       subtraction held 1% to 3% of the clamp current.
+     - With the driver of sg13g2_IOPadTriOut16mA off, most of the clamp
+       current at -iovdd flows in the off output transistors, so clamp tables
+       from a diode-only subtraction hold a small part of it. The ESD diodes
+       carry 2.75% of the clamp current of sg13g2_IOPadOut16mA at -iovdd, typ
+       (``report.md`` of the CI run of commit 8bc8e24).
      - high
      - Clamp tables come from the stage-off variant. Pullup and pulldown are
        the enabled sweeps less that sweep. The diode-only subtraction is
        reported beside the clamp tables as the ESD diodes' share.
      - ``tests/test_iv_method.py`` (each driver state adds up to its sweep,
-       clamp current counted once). The ESD share of every extract run, in
-       its report and in the IBIS file. High-impedance playback and the clamp
-       fault: ``bidirpadwatch:unbuilt:playback``,
+       clamp current counted once, a zero clamp current is a named error).
+       The ESD share of every extract run, in its report and in the IBIS
+       file. High-impedance playback and the clamp fault:
+       ``bidirpadwatch:unbuilt:playback``,
        ``bidirpadwatch:fault:clamp-subtracted-twice``.
    * - R2
      - sg13g2_IOPadOut16mA through a 1 ns line into sg13g2_IOPadIn. The
-       receiver trips at 0.58 V while the Liberty arc starts at 1.65 V, so a
-       path composed of arcs was 18% to 53% off the transistor path.
+       receiver trips well below the Liberty arc's 50% point, so a path
+       composed of arcs does not describe the transistor path.
      - high
      - Both whole-path runs end at the receiver threshold at the pad of
        sg13g2_IOPadIn. Timed paths use only nets that a ramp table can
@@ -51,8 +53,10 @@ of the project.
        worst path and the delay to each end edge unchanged.
      - high
      - Timed paths are compared per start edge and end edge.
-     - Not built yet: ``bidirpadwatch:unbuilt:timed-paths`` and
-       ``bidirpadwatch:fault:inverted-liberty-sense``.
+     - The [[fault]] entry ``inverted_liberty_sense`` of
+       ``signoff/padlib.toml``, caught today by the sense item of
+       ``signoff``'s liberty check. The catch by timed paths is not built
+       yet: ``bidirpadwatch:fault:inverted-liberty-sense``.
    * - R4
      - Every operating point of sg13g2_IOPadIn reports a singular matrix at
        the floating body node ``sub!`` of rppd.
@@ -63,47 +67,48 @@ of the project.
        kit's own file and clean on the built netlist.
    * - R5
      - An LTRA line stops at the operating point and a lossless T line stops
-       at 26 ns with trap integration.
+       with trap integration.
      - high
      - Lines are lumped RLC ladders of 20 sections per nanosecond in both
        playback decks.
      - Not built yet: ``bidirpadwatch:unbuilt:playback``.
    * - R6
-     - sg13g2_IOPadOut4mA into an open 50 ohm, 1 ns line plateaus 4% above
-       the measurement level, so a 4% current change moves the crossing by a
-       round trip.
+     - sg13g2_IOPadOut4mA into an open 50 ohm, 1 ns line plateaus just above
+       the measurement level, so a small current change moves the crossing by
+       a round trip.
      - medium
      - Line loads are far-end terminated by default, and a load with a
        plateau within 10% of the measurement level is refused by name.
      - Not built yet: ``bidirpadwatch:unbuilt:playback``.
    * - R7
-     - Moving vdd with iovdd by 10% in the IBIS min column moved the fixture
-       delays of sg13g2_IOPadOut16mA by 12% and 31%.
+     - Moving vdd with iovdd by 10% in the IBIS min column moves the fixture
+       delays of sg13g2_IOPadOut16mA far more than the 5% supply step.
      - high
      - Each IBIS column carries its own vdd (1.14 V, 1.20 V, 1.26 V), stated
        in [Notes].
      - ``tests/test_corners.py`` (column supplies). Min-column playback:
        ``bidirpadwatch:unbuilt:playback``.
    * - R8
-     - C_comp of sg13g2_IOPadOut16mA averaged over driven states (270 fF to
-       538 fF) missed a charge check by 51%.
+     - C_comp of sg13g2_IOPadOut16mA averaged over driven states differs from
+       a charge measurement in any one state by far more than 5%.
      - high
-     - C_comp of output-only pads is taken on the stage-off variant.
+     - C_comp of output-only pads is taken on the stage-off variant (161.2 fF
+       for sg13g2_IOPadOut16mA at typ, ``report.md`` of the CI run of commit
+       8bc8e24).
      - ``tests/test_second_simulation.py`` (C_comp against a transient charge
        measurement in the same state).
    * - R9
      - Typ, min and max sweeps of different ranges left NA in typ rows, and
-       100 mV rows missed a knee by 7.6%.
+       rows at 100 mV steps missed a knee by more than the off-grid bound.
      - high
      - Every column is swept over the union range on one 5 mV lattice, and
        rows are placed so that interpolation between rows stays within half
        the off-grid bound. Files declare [IBIS Ver] 5.1.
      - ``tests/test_iv_method.py`` (row count and interpolation between
-       rows), ``tests/test_anchors.py`` (rows kept at the fixtures' DC levels,
-       which the endpoint check of the Quality Specification needs for the 2%
-       swing of sg13g2_IOPadOut4mA in the min column). ``tests/test_ibis_check.py`` (limits by declared version, a case
-       just past each for 3.2, 4.2 and 5.1), and ``bidirpadwatch check`` on
-       every file that CI writes.
+       rows), ``tests/test_anchors.py`` (rows kept at the fixtures' DC
+       levels), ``tests/test_ibis_check.py`` (limits by declared version, a
+       case just past each for 3.2, 4.2 and 5.1), and ``bidirpadwatch check``
+       on every file that CI writes.
    * - R10
      - Five fault builds each re-running a full extract pushed CI past 60
        minutes, because cache keys held absolute paths.
@@ -121,12 +126,52 @@ of the project.
      - They are kept in the shared reference folder with an index, outside the
        project, because CI reads no shared file.
      - No test needed.
+   * - R12
+     - With replay gating the IBIS file, a pad that misses (the falling edge
+       of sg13g2_IOPadOut16mA) would stop every landing and break the
+       example of ``playback`` and ``diff``.
+     - high
+     - Omissions are listed in the manifest and as presence rows
+       ``bidirpadwatch:ibis:PAD/COLUMN/present`` with the measured error,
+       which the pending guard matches both ways. ``playback`` and ``diff``
+       read the unsigned file too.
+     - The guard: ``tests/test_pending.py`` (presence rows and omissions both
+       ways, in both formats). The gate itself is not built yet:
+       ``bidirpadwatch:unbuilt:playback``.
+   * - R13
+     - The replay gate would swallow the planted playback faults, because a
+       missed column is written NA and the command exits 0.
+     - high
+     - Each playback fault's command is the gated extract of
+       sg13g2_IOPadOut4mA into a scratch folder, and ``says`` is the miss
+       line of the named bound.
+     - Not built yet: the fault rows of ``signoff/pending``.
+   * - R14
+     - A fault build that rewrites part of ``build/ci`` leaves cells out of
+       the library, so ``signoff`` counts the missing cells as a catch.
+     - high
+     - A fault build rewrites the whole CI sample (``.ci/sample.sh``) or a
+       scratch folder, never a part of ``build/ci``, and names its item.
+     - The [[fault]] entry ``inverted_liberty_sense``, whose build
+       re-extracts the whole sample from the shared cache.
+   * - R15
+     - Committed libraries that hold other pads than the CI sample fail
+       ``signoff``'s [[rebuilt]] check on the cell lists.
+     - high
+     - The committed baseline holds exactly the CI sample.
+     - ``lib/`` holds the CI sample today. The run folder ``baseline/`` is
+       not built yet: ``bidirpadwatch:unbuilt:diff``.
+   * - R16
+     - Row midpoints that fall on the sweep lattice have been fitted by row
+       placement, so an off-grid check there cannot fail.
+     - medium
+     - I-V points are checked on a sweep shifted by half a lattice step and a
+       third of the way into each interval.
+     - Not built yet: ``bidirpadwatch:unbuilt:playback``.
    * - S1
      - The whole-path check stopped both runs at one extracted receiver
        threshold, so a wrong threshold (1.65 V, or typ in the min column)
-       cancels and the path to the real trip point is never compared. A DC
-       sweep of the built sg13g2_IOPadIn netlist at typ put the trip point at
-       0.589 V on both edges (a one-off run outside the project).
+       cancels and the path to the real trip point is never compared.
      - high
      - The model run ends at the threshold read from the written IBIS file,
        and the transistor run at a threshold found during playback from the
@@ -141,9 +186,125 @@ of the project.
        column. The capacitance read back from each Liberty file is held to a
        transient charge measurement.
      - [Ramp] recomputation: the checker's ramp-waveform rule on every
-       written file, with ``tests/test_ibis_ramp.py`` (exchanged edges and a
-       full swing with the 20% to 80% time fail). c2p
+       written file, with ``tests/test_ibis_ramp.py`` (exchanged edges, a full
+       swing with the 20% to 80% time, and each side of the bound). c2p
        capacitance of every written library: ``bidirpadwatch capcheck`` in CI,
        with ``tests/test_capcheck.py`` (a doubled value fails). Pad pin
        capacitance of three-state and bidirectional pads comes with those
        pads.
+
+2 Findings on the first slice
+=============================
+
+The first slice was run on a clean clone with an empty HOME, and its written
+files were compared with a second calculation. The defects below were found
+and fixed at their cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ``bidirpadwatch check`` passed a file with a repeated [Model] name (the
+       second holding a garbled row) and a file with no [Model] at all.
+     - high
+     - A repeated [Model] name, a [Pin] model that no [Model] defines and a
+       file without a [Model] each fail. The peer comparison lists a
+       repeated model as a disagreement.
+     - ``tests/test_ibis_check.py`` and ``tests/test_ibis_peer.py``, one
+       garbled case each in ``tests/cases/ibis/``.
+   * - F2
+     - The pending guard matched check names only, so a row stating a
+       measured miss of an accuracy check under another key passed.
+     - high
+     - A row may name an accuracy check only as a part not built yet. Every
+       row's kind fixes how its reason starts. Presence rows carry their
+       measured error and match the run's omissions both ways.
+     - ``tests/test_pending.py``.
+   * - F3
+     - One ``bidirpadwatch:peer:`` row waived every later peer disagreement
+       in CI.
+     - medium
+     - Each disagreement has its own key (model, table, line) and needs its
+       own row; a row that matches no disagreement fails.
+     - ``tests/test_ibis_peer.py``.
+   * - F4
+     - The inverted Liberty sense had no [[fault]] entry.
+     - medium
+     - The entry ``inverted_liberty_sense`` re-extracts the whole CI sample
+       with the patched writer from the shared cache.
+     - ``signoff run`` in CI, faults check.
+   * - F5
+     - max_capacitance was written as the last load index, so OpenSTA
+       reported no load violation below it.
+     - high
+     - max_capacitance is the load at which the worse output transition at
+       the fastest input slew reaches the header's default_max_transition.
+       A limit not reached inside the load index writes the last point, and
+       one passed at the first point is extrapolated along the first
+       interval, each with a comment in the library.
+     - ``tests/test_liberty.py`` (hand calculation), and the ratio to the
+       kit's value printed by ``bidirpadwatch kitcompare``.
+   * - F6
+     - Leakage had no stated definition and no check of the project's own.
+     - medium
+     - The definition is stated in the README, and one state at one corner is
+       compared with a second simulation.
+     - ``tests/test_leakage.py``, and the ratio to the kit's value per state
+       printed by ``bidirpadwatch kitcompare``.
+   * - F7
+     - Fall slews and the falling input ramp used the rise thresholds, which
+       is wrong for a header whose thresholds differ.
+     - low
+     - The falling edge uses the fall thresholds.
+     - ``tests/test_liberty.py`` with ``tests/cases/liberty/header.lib``.
+   * - F8
+     - The V-T resampling tolerance was widened up to 17 times without a
+       word.
+     - medium
+     - The share of the least swing that each table keeps is written to the
+       report and the IBIS [Notes], and resampling fails past the widest
+       step.
+     - ``tests/test_vt_method.py`` (just past the row limit, past the widest
+       step, the least swing in both orders).
+   * - F9
+     - A failed extract removed the previous run folder before it simulated.
+     - high
+     - A run is written into a fresh folder beside its target and renamed
+       into place only when it succeeds.
+     - ``tests/test_extract.py`` (failed and refused runs leave the previous
+       folder as it was).
+   * - F10
+     - ``extract`` exited 0 when a pad was left out of a library.
+     - medium
+     - It exits 1 after writing everything else and names the pad, corner
+       and worst error. CI accepts that only when the pending guard passes.
+     - ``tests/test_extract.py``, ``.ci/sample.sh``.
+   * - F11
+     - The window span, grid refinement and omission, the lower side of the
+       [Ramp] bound, the report's verdict at its limit and a zero clamp
+       current in the ESD share had no test.
+     - medium
+     - Tests added; a zero clamp current is a named error.
+     - ``tests/test_extract.py``, ``tests/test_ibis_ramp.py``,
+       ``tests/test_report.py``, ``tests/test_iv_method.py``.
+   * - F12
+     - This document and two comments gave figures that named no run.
+     - low
+     - Each figure names its run or is dropped.
+     - This table.
+   * - F13
+     - ``.ci/run`` defaulted PDK_ROOT to a path of one machine.
+     - low
+     - PDK_ROOT must be set, and CI stops with a message when it is not.
+     - ``.ci/run``.
+   * - F14
+     - A full extract printed nothing for minutes.
+     - low
+     - A progress bar on a terminal, and none in a log.
+     - ``tests/test_jobs.py``.

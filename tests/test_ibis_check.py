@@ -77,6 +77,9 @@ GARBLED = [
     ("version.ibs",              {"version"},                            "[IBIS Ver]"),
     ("pin_columns.ibs",          {"pin-columns"},                        "2       iovss_pad"),
     ("rows.ibs",                 {"rows", "quality-endpoints"},          "[GND Clamp]"),
+    ("repeated_model.ibs",       {"repeated-model", "table-columns"},    "[Model]"),
+    ("no_model.ibs",             {"no-model"},                           None),
+    ("undefined_model_spelling.ibs", {"undefined-model"},                "1       out16ma_pad"),
 ]
 
 
@@ -86,12 +89,60 @@ def test_garbled_file_fails(name, rules, mark, capsys):
     status, findings, out = run(path, capsys)
     assert status == 1, out
     assert {rule for _, rule, _ in findings} == rules, out
-    rule = name.removesuffix(".ibs").replace("_", "-")
+    # the rule that the file is named after, e.g. undefined-model for undefined_model_spelling.ibs
+    stem = name.removesuffix(".ibs").replace("_", "-")
+    rule = max((r for r in rules if stem.startswith(r)), key=len)
     lines = path.read_text().splitlines()
     for line, found, citation in findings:
         assert cited(citation, found), citation
         if found == rule and mark:
             assert lines[line - 1].startswith(mark), (line, lines[line - 1])
+
+
+def test_repeated_model_keeps_the_second_tables(capsys):
+    """The short [Pulldown] row of the second [Model] is found, and both [Model] lines are named."""
+    path = CASES / "repeated_model.ibs"
+    lines = path.read_text().splitlines()
+    models = [n for n, text in enumerate(lines, 1) if text.startswith("[Model]")]
+    status, findings, out = run(path, capsys)
+    assert len(models) == 2 and status == 1
+    assert [line for line, rule, _ in findings if rule == "repeated-model"] == [models[1]]
+    assert f"at line {models[1]} repeats the [Model] at line {models[0]}" in out
+    short = [line for line, rule, _ in findings if rule == "table-columns"]
+    assert len(short) == 1 and short[0] > models[1]
+    assert lines[short[0] - 1].split() == ["-755m", "-12.8121m", "-8.51356m"]
+    assert "2 models" in out.splitlines()[-1]
+
+
+def repeated(text, old_name, new_name):
+    """The [Model] block written a second time, its name changed from old_name to new_name."""
+    start, end = text.index("[Model]"), text.index("[End]")
+    return text[:end] + text[start:end].replace(old_name, new_name, 1) + text[end:]
+
+
+# A pin whose model only a repeated or misspelled [Model] would define
+HEADING = "[Pin]   signal_name             model_name\n"
+WITH_4MA = edit(CLEAN, HEADING, HEADING + "3       out4ma_pad              sg13g2_IOPadOut4mA\n")
+PIN_FORMS = [
+    # name                             text                                                 rules
+    ("copied [Model] not renamed",     repeated(WITH_4MA, MODEL, MODEL),                    {"repeated-model", "undefined-model"}),
+    ("copied [Model] renamed in case", repeated(WITH_4MA, MODEL, "sg13g2_IOPadOut4MA"),     {"undefined-model"}),
+    ("[Model] keyword misspelled",     edit(CLEAN, "[Model]  ", "[Modle]  "),
+                                                        {"unknown-keyword", "undefined-model", "no-model", "misplaced-keyword"}),
+    ("reserved name in lower case",    edit(CLEAN, "               GND\n", "               gnd\n"), set()),
+    ("only pin on NC, model kept",     edit(CLEAN, "             sg13g2_IOPadOut16mA\n", "             NC\n"), set()),
+]
+
+
+@pytest.mark.parametrize("text, rules", [f[1:] for f in PIN_FORMS], ids=[f[0] for f in PIN_FORMS])
+def test_pin_model_forms(tmp_path, capsys, text, rules):
+    status, findings, out = run(write(tmp_path, "clean.ibs", text), capsys)
+    assert status == (1 if rules else 0), out
+    assert {rule for _, rule, _ in findings} == rules, out
+    lines = text.splitlines()
+    for line, rule, _ in findings:
+        if rule == "undefined-model":
+            assert lines[line - 1].startswith(("1 ", "3 ")), lines[line - 1]
 
 
 # Further faults made from clean.ibs by replacing the first occurrence of a text

@@ -4,14 +4,17 @@
 
 import builtins
 import dataclasses
+from pathlib import Path
 
 import pytest
 
+from bidirpadwatch.cli import main as cli
 from bidirpadwatch.ibis import peer
 from bidirpadwatch.ibis.read import read
 
 from test_ibis_ramp import RISE_DT, RISE_DV, FALL_DT, FALL_DV, TEMPLATE, ramp
 
+CASES = Path(__file__).parent / "cases" / "ibis"
 
 
 @pytest.fixture
@@ -38,7 +41,7 @@ def test_disagreement_is_listed_with_its_line(written, monkeypatch, capsys):
     assert peer.main([str(written)]) == 1
     out = capsys.readouterr().out
     line = read(written).models["m1"].tables["Falling Waveform"][0].rows[2].line
-    assert f"ramp.ibs:{line}: miss: m1 [Falling Waveform] typ" in out
+    assert f"ramp.ibs:{line}: miss bidirpadwatch:peer:m1/Falling_Waveform/{line}: m1 [Falling Waveform] typ" in out
 
 
 def test_missing_peer_exits_2(written, monkeypatch, capsys):
@@ -64,7 +67,152 @@ def test_model_only_the_peer_found_is_listed(written, monkeypatch, capsys):
     def fewer(path):
         result = read(path)
         result.models.clear()
+        result.all_models.clear()
         return result
     monkeypatch.setattr(peer, "read", fewer)
     assert peer.main([str(written)]) == 1
-    assert "miss: [Model] m1: project reader absent" in capsys.readouterr().out
+    line = read(written).models["m1"].line
+    assert f"miss bidirpadwatch:peer:m1/Model/{line}: [Model] m1: project reader absent" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Files that have lost a model
+# ------------------------------------------------------------------------------
+
+def twice(text):
+    """The one [Model] block written a second time under the same name."""
+    start, end = text.index("[Model]"), text.index("[End]")
+    return text[:end] + text[start:end] + text[end:]
+
+
+@pytest.fixture
+def repeated(written, tmp_path):
+    path = tmp_path / "repeated.ibs"
+    path.write_text(twice(written.read_text()))
+    return path
+
+
+def test_repeated_model_is_a_disagreement(repeated, capsys):
+    first, second = read(repeated).all_models
+    assert peer.main([str(repeated)]) == 1
+    out = capsys.readouterr().out
+    assert f"repeated.ibs:{second.line}: miss bidirpadwatch:peer:m1/Model/{second.line}: [Model] m1 repeated" in out
+    assert f"line {first.line}" in out
+    assert "1 disagreements over 80 table cells of 2 models (eda-ibis-parser 2)" in out
+
+
+def test_model_count_differs(repeated, monkeypatch, capsys):
+    """The project reader keeps one [Model] of two, the peer both."""
+    def first_only(path):
+        result = read(path)
+        del result.all_models[1:]
+        return result
+    monkeypatch.setattr(peer, "read", first_only)
+    assert peer.main([str(repeated)]) == 1
+    out = capsys.readouterr().out
+    line = read(repeated).all_models[1].line
+    assert f"miss bidirpadwatch:peer:m1/Model/{line}: [Model] m1: project reader absent, eda-ibis-parser present" in out
+    assert "of 1 models (eda-ibis-parser 2)" in out
+
+
+@pytest.mark.parametrize("name, status", [("repeated_model.ibs", 2), ("no_model.ibs", 1)])
+def test_garbled_model_cases_do_not_pass(name, status, capsys):
+    """The peer refuses the short [Pulldown] row; a file without a model compares nothing."""
+    assert peer.main([str(CASES / name)]) == status
+    captured = capsys.readouterr()
+    if status == 1:
+        assert "no [Model], so nothing was compared" in captured.out
+
+
+# ------------------------------------------------------------------------------
+# Each disagreement against its own pending row
+# ------------------------------------------------------------------------------
+
+OTHER_ROWS = """# pending list of the test
+bidirpadwatch:pad:sg13g2_IOPadIn     not built yet: input model
+bidirpadwatch:next:package-parasitics next release: [Package] per pin
+"""
+
+
+def shifted(rows):
+    """The project reader with the typ value of the given Falling Waveform rows moved by 10 mV."""
+    def altered(path):
+        result = read(path)
+        table = result.models["m1"].tables["Falling Waveform"][0]
+        for index in rows:
+            row = table.rows[index]
+            table.rows[index] = dataclasses.replace(row, values=(row.values[0] + 0.01,) + row.values[1:])
+        return result
+    return altered
+
+
+def key(written, index):
+    line = read(written).models["m1"].tables["Falling Waveform"][0].rows[index].line
+    return f"bidirpadwatch:peer:m1/Falling_Waveform/{line}"
+
+
+def listed(tmp_path, *keys):
+    path = tmp_path / "pending"
+    path.write_text(OTHER_ROWS + "".join(f"{k}   peer reads the row otherwise\n" for k in keys))
+    return path
+
+
+@pytest.mark.parametrize("changed, rows, status", [
+    ([2],    [2],    0),            # the disagreement with its row
+    ([2],    [],     1),            # without its row
+    ([2],    [3],    1),            # a row on another line of the same table
+    ([],     [2],    1),            # stale row
+    ([2],    [2, 3], 1),            # one matched, one stale
+    ([2, 3], [2],    1),            # two disagreements, one row
+    ([2, 3], [2, 3], 0),            # rows for both
+], ids=["listed", "unlisted", "other-line", "stale", "listed-and-stale", "two-one-row", "two-two-rows"])
+def test_pending_rows(written, tmp_path, monkeypatch, capsys, changed, rows, status):
+    monkeypatch.setattr(peer, "read", shifted(changed))
+    pending = listed(tmp_path, *(key(written, index) for index in rows))
+    assert cli(["peer", str(written), "--pending", str(pending)]) == status
+    out = capsys.readouterr().out
+    for index in changed:
+        assert f"miss {key(written, index)}: " in out
+        assert (f"no row {key(written, index)}" in out) is (index not in rows)
+    for index in rows:
+        assert (f"stale row {key(written, index)}" in out) is (index not in changed)
+    assert out.splitlines()[-1].startswith(f"{pending}: {'PASS' if status == 0 else 'FAIL'}")
+
+
+def test_without_pending_a_disagreement_fails(written, monkeypatch):
+    monkeypatch.setattr(peer, "read", shifted([2]))
+    assert peer.main([str(written)]) == 1
+
+
+def test_no_disagreement_and_no_peer_rows_passes(written, tmp_path, capsys):
+    assert peer.main([str(written), "--pending", str(listed(tmp_path))]) == 0
+    assert "PASS (0 of 0 keys listed, 0 stale rows)" in capsys.readouterr().out
+
+
+def test_file_without_a_model_fails_with_any_rows(tmp_path):
+    assert peer.main([str(CASES / "no_model.ibs"), "--pending", str(listed(tmp_path))]) == 1
+
+
+def test_repeated_model_with_its_row_passes(repeated, tmp_path):
+    line = read(repeated).all_models[1].line
+    assert peer.main([str(repeated), "--pending", str(listed(tmp_path))]) == 1
+    assert peer.main([str(repeated), "--pending", str(listed(tmp_path, f"bidirpadwatch:peer:m1/Model/{line}"))]) == 0
+
+
+def test_missing_pending_list_exits_2(written, tmp_path, capsys):
+    assert peer.main([str(written), "--pending", str(tmp_path / "absent")]) == 2
+    assert "missing" in capsys.readouterr().err
+
+
+def test_row_without_reason_exits_2(written, tmp_path, monkeypatch):
+    monkeypatch.setattr(peer, "read", shifted([2]))
+    pending = tmp_path / "pending"
+    pending.write_text(OTHER_ROWS + key(written, 2) + "\n")
+    assert peer.main([str(written), "--pending", str(pending)]) == 2
+
+
+@pytest.mark.parametrize("arguments", [[], ["--pending"], ["--pending", "p"], ["a.ibs", "--pending"],
+                                       ["a.ibs", "--pending", "p", "--pending", "q"], ["a.ibs", "--list", "p"]])
+def test_usage(arguments, capsys):
+    assert peer.main(arguments) == 2
+    assert "usage" in capsys.readouterr().err

@@ -85,15 +85,34 @@ def test_exchanged_edges_fail(tmp_path):
     assert sorted(f.message.split()[0] for f in found) == ["dV/dt_f", "dV/dt_r"]
 
 
-@pytest.mark.parametrize("scale, fails", [(1 + 0.99 * RAMP_DT_SHARE, False), (1 + 1.01 * RAMP_DT_SHARE, True),
-                                          (1 - 0.99 * RAMP_DT_SHARE, False), (1 - 1.01 * RAMP_DT_SHARE, True)])
-def test_time_bound(tmp_path, scale, fails):
-    assert bool(findings(tmp_path, fall=(FALL_DV, FALL_DT * scale))) is fails
+# Written figure against the recomputed one, just inside and just past the allowed share on each side
+SIDES = [(+0.99, False), (+1.01, True), (-0.99, False), (-1.01, True)]
+SIDE_IDS = ["above-inside", "above-past", "below-inside", "below-past"]
+EDGES = {"rise": ("dV/dt_r", RISE_DV, RISE_DT), "fall": ("dV/dt_f", FALL_DV, FALL_DT)}
 
 
-@pytest.mark.parametrize("scale, fails", [(1 + 0.99 * RAMP_DV_SHARE, False), (1 + 1.01 * RAMP_DV_SHARE, True)])
-def test_swing_bound(tmp_path, scale, fails):
-    assert bool(findings(tmp_path, rise=(RISE_DV * scale, RISE_DT))) is fails
+def scaled(tmp_path, edge, dv_scale=1.0, dt_scale=1.0):
+    label, dv, dt = EDGES[edge]
+    written = {edge: (dv * dv_scale, dt * dt_scale), f"{edge}_min": (dv, dt)}
+    return label, findings(tmp_path, **written)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("share, fails", SIDES, ids=SIDE_IDS)
+def test_time_bound(tmp_path, edge, share, fails):
+    label, found = scaled(tmp_path, edge, dt_scale=1 + share * RAMP_DT_SHARE)
+    assert bool(found) is fails, found
+    if fails:
+        assert len(found) == 1 and found[0].message.startswith(f"{label} typ")
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("share, fails", SIDES, ids=SIDE_IDS)
+def test_swing_bound(tmp_path, edge, share, fails):
+    label, found = scaled(tmp_path, edge, dv_scale=1 + share * RAMP_DV_SHARE)
+    assert bool(found) is fails, found
+    if fails:
+        assert len(found) == 1 and found[0].message.startswith(f"{label} typ")
 
 
 def test_min_column_is_checked_on_its_own(tmp_path):

@@ -12,7 +12,7 @@ import pytest
 from bidirpadwatch.cli import main as cli
 from bidirpadwatch.corners import COLUMNS, CORNERS
 from bidirpadwatch.extract import write_ibis
-from bidirpadwatch.ibis.method import Table
+from bidirpadwatch.ibis.method import VT_TOLERANCE, Table
 from bidirpadwatch.ibis.read import IbisReadError, cell, number, read
 from bidirpadwatch.pads import PADS
 
@@ -59,7 +59,8 @@ def model(present):
     share = {"volts": -3.3, "diode": -1e-3, "clamp": -2e-2, "share": 0.05}
     return {
         "iv": {IV_NAMES[k]: Table(IV_X, {c: unequal(b, c) for c in present}) for k, b in IV_BASE.items()},
-        "vt": {k: Table(VT_X, {c: unequal(b, c) for c in present}) for k, b in VT_BASE.items()},
+        "vt": {k: Table(VT_X, {c: unequal(b, c) for c in present}, tolerance=VT_TOLERANCE)
+               for k, b in VT_BASE.items()},
         "ramp": {(e, c): {"dv": dv, "dt": dt, "fixture": "iovss" if e == "rising" else "iovdd"}
                  for (e, c), (dv, dt) in RAMP.items() if c in present},
         "ccomp": {c: {"mean": CCOMP[c]} for c in present},
@@ -294,6 +295,28 @@ def test_comment_char_with_the_default_character(tmp_path, line):
     assert ibis.comment == "|"
     assert [e.key for e in ibis.entries[:3]] == ["ibis ver", "comment char", "file name"]
     assert len(ibis.models["sg13g2_IOPadOut16mA"].tables["Pulldown"][0].rows) == 9
+
+
+def test_repeated_model_is_kept_with_its_tables():
+    """[Pin] resolves to the first [Model] of a name, and the second keeps its own tables."""
+    path = CASES / "repeated_model.ibs"
+    lines = path.read_text().splitlines()
+    ibis = read(path)
+    first, second = ibis.all_models
+    assert [lines[m.line - 1] for m in (first, second)] == ["[Model]        sg13g2_IOPadOut16mA"] * 2
+    assert first.line < second.line
+    assert list(ibis.models) == ["sg13g2_IOPadOut16mA"] and ibis.models["sg13g2_IOPadOut16mA"] is first
+    assert all(row.x is not None for row in first.tables["Pulldown"][0].rows)
+    short = [row for row in second.tables["Pulldown"][0].rows if row.x is None]
+    assert len(short) == 1 and short[0].line > second.line
+    assert short[0].values == ("-755m", "-12.8121m", "-8.51356m")
+    assert len(second.tables["Rising Waveform"]) == 2 and second.ramp.keys() == first.ramp.keys()
+
+
+def test_file_without_a_model():
+    ibis = read(CASES / "no_model.ibs")
+    assert ibis.all_models == [] and ibis.models == {}
+    assert [p[1:] for p in ibis.pins] == [("1", "out16ma_pad", "NC")]
 
 
 # ------------------------------------------------------------------------------

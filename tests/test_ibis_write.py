@@ -10,7 +10,7 @@ import pytest
 
 from bidirpadwatch.corners import COLUMNS, CORNERS
 from bidirpadwatch.extract import write_ibis
-from bidirpadwatch.ibis.method import Table
+from bidirpadwatch.ibis.method import VT_TOLERANCE, Table
 from bidirpadwatch.ibis.write import LINE_LIMIT, Writer, si
 from bidirpadwatch.pads import PADS
 
@@ -130,7 +130,8 @@ def model(present):
     share = {"volts": -3.3, "diode": -1e-3, "clamp": -2e-2, "share": 0.05}
     return {
         "iv": {n: Table(IV_X, {c: unequal(b, c) for c in present}) for n, b in IV_BASE.items()},
-        "vt": {k: Table(VT_X, {c: unequal(b, c) for c in present}) for k, b in VT_BASE.items()},
+        "vt": {k: Table(VT_X, {c: unequal(b, c) for c in present}, tolerance=VT_TOLERANCE)
+               for k, b in VT_BASE.items()},
         "ramp": {(e, c): {"dv": dv, "dt": dt, "fixture": "iovss" if e == "rising" else "iovdd"}
                  for (e, c), (dv, dt) in RAMP.items() if c in present},
         "ccomp": {c: {"mean": CCOMP[c]} for c in present},

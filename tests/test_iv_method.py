@@ -238,6 +238,19 @@ def test_esd_share(name):
     assert share["power_clamp"]["share"] == pytest.approx(power_diode / power_clamp, rel=1e-9)
 
 
+@pytest.mark.parametrize("volts_of", [lambda c: -c.iovdd, lambda c: 2 * c.iovdd],
+                         ids=["at -iovdd", "at 2 iovdd"])
+def test_esd_share_without_clamp_current_fails(volts_of):
+    column = COLUMNS["min"]
+    results = sweep_results(ALL)
+    table = results[f"{PAD.short}.iv.off.min"].tables["iv.txt"]
+    point = np.argmin(np.abs(table["v-sweep"] - volts_of(column)))
+    table["ipad"] = table["ipad"].copy()
+    table["ipad"][point] = 0.0
+    with pytest.raises(MeasureError, match="no clamp current at .* ESD diodes' share cannot be formed"):
+        esd_share(results, PAD, column)
+
+
 @pytest.mark.parametrize("name, below, above", [
     ("typ", 1.650, 1.650),
     ("min", 1.565, 1.570),

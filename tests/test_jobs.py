@@ -305,3 +305,37 @@ def test_runner_stops_on_one_failure(kit, built, tmp_path, position):
     assert names_deck(error, deck)
     assert "singular matrix" in error.message.lower() and "sub!" in error.message
     assert error.message in log_lines(deck.parent)
+
+
+# ------------------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------------------
+
+class Terminal:
+    def __init__(self, tty):
+        self.tty = tty
+        self.text = ""
+
+    def isatty(self):
+        return self.tty
+
+    def write(self, text):
+        self.text += text
+
+    def flush(self):
+        pass
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("tty", [True, False])
+def test_progress_only_on_a_terminal(kit, built, tmp_path, monkeypatch, tty):
+    terminal = Terminal(tty)
+    monkeypatch.setattr(jobs.sys, "stderr", terminal)
+    # one worker, so the two runs end apart and each redraws the bar
+    runner = jobs.Runner(tmp_path, kit.spiceinit, workers=1, progress=True)
+    runner.run([sweep_job("pullup", PAD, built[PAD.name, "full"], TYPICAL.vdd),
+                sweep_job("pulldown", PAD, built[PAD.name, "full"], 0.0)])
+    if tty:
+        assert "2/2" in terminal.text and "run=2" in terminal.text
+    else:
+        assert terminal.text == ""

@@ -11,7 +11,7 @@ import pytest
 
 from bidirpadwatch.corners import CORNERS
 from bidirpadwatch.errors import InputError
-from bidirpadwatch.kitcompare import MEDIAN_LIMIT_PERCENT, TABLES, bilinear, compare, main
+from bidirpadwatch.kitcompare import MEDIAN_LIMIT_PERCENT, TABLES, bilinear, compare, figures, main, read_pair
 
 CASES = Path(__file__).parent / "cases" / "kitcompare"
 KIT = CASES / "kit_typ.lib"
@@ -419,3 +419,168 @@ def test_report_names_the_kit_file(bench, capsys):
     row = next(line for line in lines if PAD in line)
     assert "typ" in row.split() and "median" in row and "pass" in row.split()
     assert lines[-1] == "kit comparison: PASS"
+
+
+# ------------------------------------------------------------------------------
+# Load limit and leakage
+# ------------------------------------------------------------------------------
+
+# max_capacitance and leakage_power of written_typ.lib and kit_typ.lib, in pF and pW
+MAX_CAPACITANCE = {"written": 1.5, "kit": 1.25}
+LEAKAGE = {
+    ("!c2p&!pad", "iovdd"): (345.0, 172.5),
+    ("!c2p&!pad", "vdd"):   (206.5, 413.0),
+    ("c2p&pad", "iovdd"):   (475.0, 118.75),
+    ("c2p&pad", "vdd"):     (758.75, 607.0),
+    ("default", "iovdd"):   (410.0, 145.625),
+    ("default", "vdd"):     (482.625, 510.0),
+}
+
+
+def figures_of(tmp_path, written_text=None, kit_text=None):
+    written = tmp_path / "written.lib"
+    kit = tmp_path / "kit.lib"
+    written.write_text(WRITTEN.read_text() if written_text is None else written_text)
+    kit.write_text(KIT.read_text() if kit_text is None else kit_text)
+    return figures(read_pair(written, kit), "typ")
+
+
+def leakage_group(when, supply, value):
+    when_line = f'      when : "{when}";\n' if when else ""
+    return (f"    leakage_power () {{\n      value : {value};\n{when_line}"
+            f"      related_pg_pin : {supply};\n    }}\n")
+
+
+def test_figures_by_hand(tmp_path):
+    found = {figure.name: figure for figure in figures_of(tmp_path)}
+    assert len(found) == 7
+    limit = found["max_capacitance pad"]
+    assert (limit.pad, limit.corner, limit.unit) == (PAD, "typ", "pF")
+    assert (limit.written, limit.kit) == (1.5, 1.25)
+    assert limit.ratio == pytest.approx(1.2, rel=1e-12)
+    ratios = {"!c2p&!pad iovdd": 2.0, "!c2p&!pad vdd": 0.5, "c2p&pad iovdd": 4.0, "c2p&pad vdd": 1.25,
+              "default iovdd": 410.0 / 145.625, "default vdd": 482.625 / 510.0}
+    for (when, supply), (written, kit) in LEAKAGE.items():
+        figure = found[f"leakage {when} {supply}"]
+        assert (figure.written, figure.kit, figure.unit) == (written, kit, "pW")
+        assert figure.ratio == pytest.approx(ratios[f"{when} {supply}"], rel=1e-12)
+
+
+def test_figures_printed_and_not_gated(bench, capsys):
+    bench.place()
+    assert bench.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    limit = [line for line in lines if "max_capacitance pad" in line]
+    assert len(limit) == 1
+    assert limit[0].split()[:2] == [PAD, "typ"]
+    assert "written        1.5 pF" in limit[0] and "kit       1.25 pF" in limit[0]
+    assert re.search(r"ratio\s+1\.2\s+compared, not gated$", limit[0])
+    leakage = [line for line in lines if " leakage " in line]
+    assert len(leakage) == 6
+    assert any(re.search(r"leakage c2p&pad iovdd .* ratio\s+4\s+compared, not gated$", line) for line in leakage)
+    assert lines[-1] == "kit comparison: PASS"
+
+
+def test_figures_do_not_change_the_gate(bench, capsys):
+    bench.place(written=scaled(1.251))
+    assert bench.main() == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert any("max_capacitance pad" in line for line in lines)
+    assert lines[-1].startswith("kit comparison: FAIL") and "median" in lines[-1]
+
+
+@pytest.mark.parametrize("side", ["written", "kit"])
+@pytest.mark.parametrize("old, new, message", [
+    ("max_capacitance : {value};\n", "", "pin pad: no max_capacitance"),
+    ("max_capacitance : {value};", "max_capacitance : 1.2x;", "not a number"),
+    ("max_capacitance : {value};", "max_capacitance : 0;", "not a positive number"),
+    ("max_capacitance : {value};", 'max_capacitance : "1, 2";', "must be one number"),
+], ids=["missing", "garbled", "zero", "two numbers"])
+def test_max_capacitance_refused(tmp_path, side, old, new, message):
+    value = {"written": "1.5", "kit": "1.25"}[side]
+    source = (WRITTEN if side == "written" else KIT).read_text()
+    text = replaced(source, old.format(value=value), new)
+    with pytest.raises(InputError, match=message) as caught:
+        figures_of(tmp_path, **{f"{side}_text": text})
+    assert f"{side} file" in str(caught.value)
+
+
+def test_kit_pin_without_max_capacitance_through_main(bench, capsys):
+    bench.place(kit=replaced(KIT.read_text(), "max_capacitance : 1.25;\n", ""))
+    assert bench.main() == 2
+    captured = capsys.readouterr()
+    lines = captured.out.splitlines()
+    assert "no max_capacitance" in captured.err and str(bench.kit_file.resolve()) in captured.err
+    assert any("median" in line for line in lines)
+    assert not any("ratio" in line for line in lines)
+    assert "typ   max_capacitance and leakage not compared" in lines
+    assert lines[-1] == "kit comparison: FAIL (typ max_capacitance and leakage not compared)"
+
+
+@pytest.mark.parametrize("when, supply", [("!c2p&!pad", "vdd"), ("c2p&pad", "iovdd"), (None, "vdd")])
+@pytest.mark.parametrize("side, other", [("kit", "the written file"), ("written", "the kit file")])
+def test_leakage_state_missing(tmp_path, side, other, when, supply):
+    written, kit = LEAKAGE[when or "default", supply]
+    value = {"written": written, "kit": kit}[side]
+    source = (WRITTEN if side == "written" else KIT).read_text()
+    text = replaced(source, leakage_group(when, supply, f"{value:g}"), "")
+    state = f'when "{when}"' if when else "without when"
+    with pytest.raises(InputError, match=re.escape(f"no leakage_power {state} for {supply}, which {other} gives")):
+        figures_of(tmp_path, **{f"{side}_text": text})
+
+
+def test_kit_state_missing_through_main(bench, capsys):
+    bench.place(kit=replaced(KIT.read_text(), leakage_group("c2p&pad", "vdd", "607"), ""))
+    assert bench.main() == 2
+    captured = capsys.readouterr()
+    assert 'no leakage_power when "c2p&pad" for vdd' in captured.err
+    assert captured.out.splitlines()[-1] == "kit comparison: FAIL (typ max_capacitance and leakage not compared)"
+
+
+def test_kit_cell_without_leakage(tmp_path):
+    kit = re.sub(r"    leakage_power \(\) \{.*?\n    \}\n", "", KIT.read_text(), flags=re.S)
+    assert "leakage_power ()" not in kit
+    with pytest.raises(InputError, match="no leakage_power group"):
+        figures_of(tmp_path, kit_text=kit)
+
+
+@pytest.mark.parametrize("side", ["written", "kit"])
+@pytest.mark.parametrize("old, new, message", [
+    ("value : 413;", "value : 41x3;", "not a number"),
+    ('      when : "!c2p&!pad";\n      related_pg_pin : vdd;\n', '      when : "!c2p&!pad";\n',
+     "has no related_pg_pin"),
+    ("      value : 413;\n", "", "has no value"),
+], ids=["garbled value", "no supply", "no value"])
+def test_leakage_garbled(tmp_path, side, old, new, message):
+    source = KIT.read_text()
+    if side == "written":
+        source = replaced(WRITTEN.read_text(), "value : 206.5;", "value : 413;")
+    with pytest.raises(InputError, match=message) as caught:
+        figures_of(tmp_path, **{f"{side}_text": replaced(source, old, new)})
+    assert f"{side} file" in str(caught.value)
+
+
+def test_leakage_given_twice(tmp_path):
+    group = leakage_group("c2p&pad", "iovdd", "118.75")
+    with pytest.raises(InputError, match='when "c2p&pad" for iovdd is given twice'):
+        figures_of(tmp_path, kit_text=replaced(KIT.read_text(), group, group + group))
+
+
+def test_zero_kit_leakage(tmp_path):
+    kit = replaced(KIT.read_text(), "value : 118.75;", "value : 0;")
+    with pytest.raises(InputError, match="is zero"):
+        figures_of(tmp_path, kit_text=kit)
+
+
+@pytest.mark.parametrize("side", ["written", "kit"])
+def test_leakage_unit_missing(tmp_path, side):
+    source = (WRITTEN if side == "written" else KIT).read_text()
+    text = replaced(source, '  leakage_power_unit : "1pW";\n', "")
+    with pytest.raises(InputError, match="header has no leakage_power_unit"):
+        figures_of(tmp_path, **{f"{side}_text": text})
+
+
+def test_leakage_unit_differs(tmp_path):
+    written = replaced(WRITTEN.read_text(), 'leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";')
+    with pytest.raises(InputError, match="leakage_power_unit is 1 nw, the kit file's is 1 pw"):
+        figures_of(tmp_path, written)

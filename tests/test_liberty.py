@@ -9,14 +9,16 @@ from types import SimpleNamespace
 import pytest
 from liberty.parser import parse_liberty
 
+from bidirpadwatch import spice
 from bidirpadwatch.corners import CORNERS
 from bidirpadwatch.errors import InputError, MeasureError
 from bidirpadwatch.kit import Kit
 from bidirpadwatch.liberty import characterize
-from bidirpadwatch.liberty.characterize import (QUANTITIES, TABLES, Arcs, allowed, arc_result,
-                                                centre_misses, leak_jobs, leakage, pin_capacitance)
+from bidirpadwatch.liberty.characterize import (QUANTITIES, TABLES, Arcs, allowed, arc_job, arc_result,
+                                                centre_misses, crossing, leak_jobs, leakage,
+                                                max_capacitance, pin_capacitance)
 from bidirpadwatch.liberty.header import COPIED, read_header
-from bidirpadwatch.liberty.write import library_text
+from bidirpadwatch.liberty.write import LOAD_LIMIT_NOTES, library_text
 from bidirpadwatch.pads import PADS
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -47,6 +49,7 @@ def test_kit_typ_header(kit_header):
         else:
             assert value == 50.0, name
     assert len(kit_header.thresholds) == 8
+    assert kit_header.max_transition == 1.2
     assert kit_header.voltage["vdd"] == TYPICAL.vdd and kit_header.voltage["iovdd"] == TYPICAL.iovdd
 
 
@@ -56,6 +59,7 @@ def test_case_header():
     assert header.capacitance == pytest.approx(1e-15, rel=1e-12)
     assert header.power == pytest.approx(1e-9, rel=1e-12)
     assert header.derate == 0.5
+    assert header.max_transition == 1200.0
     assert header.thresholds == {
         "input_threshold_pct_rise": 55.0, "input_threshold_pct_fall": 45.0,
         "output_threshold_pct_rise": 52.0, "output_threshold_pct_fall": 48.0,
@@ -111,9 +115,27 @@ def test_operating_conditions_required(tmp_path):
     "header_bad_time_unit.lib",
     "header_bad_threshold.lib",
     "header_bad_load_unit.lib",
+    "header_bad_max_transition.lib",
 ])
 def test_garbled_header(case):
     refused(CASES / case)
+
+
+def test_max_transition_missing_is_named(tmp_path):
+    path = tmp_path / "header.lib"
+    path.write_text(without_line("default_max_transition"))
+    assert "header has no default_max_transition" in refused(path)
+
+
+@pytest.mark.parametrize("value, accepted", [("0", False), ("-1200", False), ("1e-9", True)])
+def test_max_transition_must_be_positive(tmp_path, value, accepted):
+    path = tmp_path / "header.lib"
+    path.write_text(HEADER.read_text().replace("default_max_transition : 1200;",
+                                               f"default_max_transition : {value};"))
+    if accepted:
+        assert read_header(path).max_transition == float(value)
+    else:
+        assert "default_max_transition" in refused(path)
 
 
 def test_empty_and_missing_files(tmp_path):
@@ -129,6 +151,14 @@ def test_empty_and_missing_files(tmp_path):
 
 SLEWS = [0.07, 0.9]
 LOADS = [0.4, 3.5, 11.0]
+TABLE_VALUES = {
+    "delay_rise": [[0.42, 0.81, 1.73], [0.55, 0.97, 1.91]],
+    "slew_rise":  [[0.21, 0.62, 1.58], [0.26, 0.69, 1.66]],
+    "delay_fall": [[0.39, 0.76, 1.62], [0.51, 0.90, 1.80]],
+    "slew_fall":  [[0.19, 0.57, 1.44], [0.24, 0.63, 1.52]],
+}
+# rise_transition of the first row reaches 1.2 first: 3.5 + (1.2 - 0.62) / (1.58 - 0.62) * 7.5
+KIT_MAX_CAPACITANCE = 8.03125
 CAPACITANCE = {"rise": 0.00213, "fall": 0.00227, "mean": 0.0022}
 LEAKAGE = [("!c2p&!pad", {"vdd": 11.5, "iovdd": 231.0}),
            ("c2p&pad",   {"vdd": 12.75, "iovdd": 409.0})]
@@ -138,8 +168,7 @@ def cell_arcs():
     arcs = Arcs(list(SLEWS), list(LOADS))
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(LOADS):
-            arcs.points[slew, load] = {q: round(0.25 + 1.5 * k + 0.31 * i + 0.047 * j * (k + 1), 6)
-                                       for k, q in enumerate(QUANTITIES)}
+            arcs.points[slew, load] = {q: TABLE_VALUES[q][i][j] for q in QUANTITIES}
     return arcs
 
 
@@ -188,11 +217,31 @@ def test_arc_attributes(written):
     assert str(timing["timing_sense"]) == "positive_unate"
     assert str(timing["timing_type"]) == "combinational"
     assert str(timing["related_pin"]).strip('"') == "c2p"
-    assert float(pins["pad"]["max_capacitance"]) == LOADS[-1]
     assert float(pins["c2p"]["max_transition"]) == SLEWS[-1]
     template = library.get_group("lu_table_template", f"{PAD.short}_2x3")
     assert [float(x) for x in template.get_array("index_1")[0]] == SLEWS
     assert [float(x) for x in template.get_array("index_2")[0]] == LOADS
+
+
+def max_capacitance_line(path):
+    lines = [line.strip() for line in path.read_text().splitlines() if "max_capacitance" in line]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def test_max_capacitance_written(written):
+    header, path = written
+    _, pins, _ = pad_timing(parse_liberty(path.read_text()))
+    value = float(pins["pad"]["max_capacitance"])
+    line = max_capacitance_line(path)
+    if header.max_transition == 1.2:
+        assert value == pytest.approx(KIT_MAX_CAPACITANCE, rel=1e-5)
+        assert "/*" not in line
+    else:
+        # 1200 ps is never reached by transitions of about 1.6 ps, so the last load is written
+        assert header.max_transition == 1200.0
+        assert value == LOADS[-1]
+        assert line.endswith(f"/* {LOAD_LIMIT_NOTES['beyond']} */")
 
 
 def test_capacitance_and_leakage(written):
@@ -215,6 +264,7 @@ def test_capacitance_and_leakage(written):
 def test_units_and_thresholds_copied(written):
     header, path = written
     back = read_header(path)
+    assert back.max_transition == header.max_transition
     assert back.time == header.time
     assert back.capacitance == header.capacitance
     assert back.power == header.power
@@ -411,3 +461,159 @@ def test_leakage_state_checked(volts, fails):
             leakage(results, PAD, TYPICAL, ARC_HEADER)
     else:
         leakage(results, PAD, TYPICAL, ARC_HEADER)
+
+
+# ------------------------------------------------------------------------------
+# Load limit
+# ------------------------------------------------------------------------------
+
+LIMIT = 1.2
+LIMIT_SLEWS = [0.05, 0.8]
+LIMIT_LOADS = [0.5, 2.0, 5.0, 9.0]
+WORSE = [0.31, 0.58, 0.93, 1.64]          # first slew row
+BETTER = [0.27, 0.52, 0.86, 1.47]         # first slew row
+SLOW_INPUT = {"slew_rise": [0.45, 0.79, 1.31, 2.05], "slew_fall": [0.40, 0.74, 1.12, 1.83]}
+
+# Hand calculation in the last interval: 5 + (1.2 - 0.93) / (1.64 - 0.93) * (9 - 5)
+WORSE_CROSSING = 5.0 + 0.27 / 0.71 * 4.0
+BETTER_CROSSING = 5.0 + 0.34 / 0.61 * 4.0
+
+
+def limit_arcs(rise, fall):
+    arcs = Arcs(list(LIMIT_SLEWS), list(LIMIT_LOADS))
+    rows = {"slew_rise": [rise, SLOW_INPUT["slew_rise"]], "slew_fall": [fall, SLOW_INPUT["slew_fall"]]}
+    for i, slew in enumerate(LIMIT_SLEWS):
+        for j, load in enumerate(LIMIT_LOADS):
+            arcs.points[slew, load] = {"delay_rise": 2.0 + i + j, "delay_fall": 2.5 + i + j,
+                                       "slew_rise": rows["slew_rise"][i][j],
+                                       "slew_fall": rows["slew_fall"][i][j]}
+    return arcs
+
+
+def test_limit_table_values_differ():
+    values = WORSE + BETTER + SLOW_INPUT["slew_rise"] + SLOW_INPUT["slew_fall"]
+    assert len(set(values)) == len(values)
+    assert WORSE_CROSSING == pytest.approx(6.52113, abs=1e-5)
+    assert BETTER_CROSSING == pytest.approx(7.22951, abs=1e-5)
+
+
+@pytest.mark.parametrize("rise, fall", [(WORSE, BETTER), (BETTER, WORSE)], ids=["rise worse", "fall worse"])
+def test_max_capacitance_hand_calculation(rise, fall):
+    assert max_capacitance(limit_arcs(rise, fall), LIMIT) == (pytest.approx(WORSE_CROSSING, rel=1e-12), "inside")
+
+
+def test_max_capacitance_reads_the_fastest_slew():
+    # The slow input row alone would cross in the third interval
+    assert crossing(LIMIT_LOADS, SLOW_INPUT["slew_rise"], LIMIT)[0] < 5.0
+    assert max_capacitance(limit_arcs(WORSE, BETTER), LIMIT)[0] > 5.0
+
+
+@pytest.mark.parametrize("last, place", [(LIMIT - 1e-9, "beyond"), (LIMIT, "inside"), (LIMIT + 1e-9, "inside")])
+def test_crossing_at_the_last_point(last, place):
+    row = [0.31, 0.58, 0.93, last]
+    load, found = crossing(LIMIT_LOADS, row, LIMIT)
+    assert found == place
+    if place == "beyond":
+        assert load == LIMIT_LOADS[-1]
+    else:
+        expected = 5.0 + (LIMIT - 0.93) / (last - 0.93) * 4.0
+        assert load == pytest.approx(expected, rel=1e-12)
+        assert load <= LIMIT_LOADS[-1]
+
+
+@pytest.mark.parametrize("first, place", [(LIMIT - 1e-9, "inside"), (LIMIT, "inside"), (LIMIT + 1e-9, "below")])
+def test_crossing_at_the_first_point(first, place):
+    row = [first, 1.9, 2.6, 3.4]
+    load, found = crossing(LIMIT_LOADS, row, LIMIT)
+    assert found == place
+    assert load == pytest.approx(0.5, abs=1e-8)
+    assert (load < 0.5) == (place == "below")
+
+
+def test_crossing_below_the_index():
+    # 0.5 - (1.29 - 1.2) / (2.1 - 1.29) * 1.5
+    assert crossing(LIMIT_LOADS, [1.29, 2.1, 2.9, 3.6], LIMIT) == (pytest.approx(0.5 - 1 / 6, rel=1e-12), "below")
+
+
+@pytest.mark.parametrize("row, message", [
+    ([1.9, 2.6, 3.2, 4.0], "at or below zero load"),
+    ([1.5, 1.5, 2.9, 3.6], "not rising"),
+    ([0.31, float("nan"), 0.93, 1.64], "non-finite"),
+], ids=["crossing below zero", "flat first interval", "nan"])
+def test_crossing_refused(row, message):
+    with pytest.raises(MeasureError, match=message):
+        crossing(LIMIT_LOADS, row, LIMIT)
+
+
+@pytest.mark.parametrize("rise, fall, place", [
+    ([0.31, 0.58, 0.93, 1.1], [0.27, 0.52, 0.86, 1.15], "beyond"),
+    ([1.29, 2.1, 2.9, 3.6], BETTER, "below"),
+], ids=["beyond", "below"])
+def test_max_capacitance_note_written(kit_header, tmp_path, rise, fall, place):
+    cell = {"pad": PAD, "arcs": limit_arcs(rise, fall), "capacitance": CAPACITANCE, "leakage": LEAKAGE,
+            "area": 6400.0}
+    path = tmp_path / "written.lib"
+    path.write_text(library_text("bidirpadwatch_test", kit_header, [cell], ["test provenance"]))
+    line = max_capacitance_line(path)
+    assert line.endswith(f"/* {LOAD_LIMIT_NOTES[place]} */")
+    _, pins, _ = pad_timing(parse_liberty(path.read_text()))
+    expected = LIMIT_LOADS[-1] if place == "beyond" else 0.5 - 1 / 6
+    assert float(pins["pad"]["max_capacitance"]) == pytest.approx(expected, rel=1e-5)
+
+
+def test_max_capacitance_failure_names_the_pad(kit_header):
+    cell = {"pad": PAD, "arcs": limit_arcs([1.9, 2.6, 3.2, 4.0], BETTER), "capacitance": CAPACITANCE,
+            "leakage": LEAKAGE, "area": 6400.0}
+    with pytest.raises(MeasureError, match=f"{PAD.name}: max_capacitance: .*zero load"):
+        library_text("bidirpadwatch_test", kit_header, [cell], ["test provenance"])
+
+
+# ------------------------------------------------------------------------------
+# Arc thresholds
+# ------------------------------------------------------------------------------
+
+THRESHOLD_SLEW = 400.0       # ps in header.lib
+THRESHOLD_LOAD = 2000.0      # fF
+THRESHOLD_WINDOW = 4e-9      # s
+
+
+@pytest.fixture(scope="module")
+def filled_arc():
+    header = read_header(HEADER)
+    job = arc_job(PAD, TYPICAL, header, Path("full.sp"), THRESHOLD_SLEW, THRESHOLD_LOAD, THRESHOLD_WINDOW, "grid")
+    return job.values, spice.fill("arc.sp", {**job.values, "netlist": "full.sp"})
+
+
+def deck_numbers(text, pattern):
+    match = re.search(pattern, text)
+    assert match, pattern
+    return [float(x) for x in match.groups()]
+
+
+def test_input_ramps_follow_their_own_thresholds(filled_arc):
+    values, text = filled_arc
+    points = deck_numbers(text, r"vc2p\s+c2p\s+0 pwl\(0 0 (\S+) 0 (\S+) 1\.2 (\S+) 1\.2 (\S+) 0\)")
+    rise_start, rise_end, fall_start, fall_end = points
+    # 400 ps times the 0.5 derate, over 20%-80% rising and over 30%-70% falling
+    assert rise_end - rise_start == pytest.approx(400e-12 * 0.5 / 0.6, rel=1e-9)
+    assert fall_end - fall_start == pytest.approx(400e-12 * 0.5 / 0.4, rel=1e-9)
+    assert fall_start - rise_end == pytest.approx(THRESHOLD_WINDOW, rel=1e-9)
+    assert values["stop"] == pytest.approx(fall_end + THRESHOLD_WINDOW, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, trigger, target", [
+    ("delay_rise", (0.55 * 1.2, "rise"), (0.52 * 3.3, "rise")),
+    ("slew_rise",  (0.20 * 3.3, "rise"), (0.80 * 3.3, "rise")),
+    ("delay_fall", (0.45 * 1.2, "fall"), (0.48 * 3.3, "fall")),
+    ("slew_fall",  (0.70 * 3.3, "fall"), (0.30 * 3.3, "fall")),
+])
+def test_measures_follow_their_own_thresholds(filled_arc, name, trigger, target):
+    _, text = filled_arc
+    match = re.search(rf"meas tran {name}\s+trig v\((\w+)\) val=(\S+) (rise|fall)=1 "
+                      rf"targ v\(pad\) val=(\S+) (rise|fall)=1", text)
+    assert match, name
+    assert match.group(1) == ("c2p" if name.startswith("delay") else "pad")
+    assert float(match.group(2)) == pytest.approx(trigger[0], rel=1e-9)
+    assert match.group(3) == trigger[1]
+    assert float(match.group(4)) == pytest.approx(target[0], rel=1e-9)
+    assert match.group(5) == target[1]

@@ -10,11 +10,16 @@ import pytest
 from bidirpadwatch import pending
 
 ROOT = Path(__file__).resolve().parents[1]
+UNBUILT = "bidirpadwatch:unbuilt:diff  not built yet: the diff command\n"
+LIBERTY_OMISSION = {"format": "liberty", "item": "sg13g2_IOPadOut4mA/slow",
+                    "error": "cell_rise misses by 3.1% between grid points"}
+IBIS_OMISSION = {"format": "ibis", "item": "sg13g2_IOPadOut16mA/typ",
+                 "error": "delay misses by 5.2% into 100ohm@iovdd"}
 
 
 def _run(tmp_path, omitted):
     run = tmp_path / "run"
-    run.mkdir()
+    run.mkdir(exist_ok=True)
     (run / "manifest.json").write_text(json.dumps({"omitted": omitted}))
     return run
 
@@ -25,43 +30,121 @@ def _list(tmp_path, text):
     return path
 
 
+def _status(tmp_path, text, omitted=()):
+    return pending.main([str(_list(tmp_path, text)), str(_run(tmp_path, list(omitted)))])
+
+
 def test_project_list_passes_against_a_clean_run(tmp_path, capsys):
     assert pending.main([str(ROOT / "signoff" / "pending"), str(_run(tmp_path, []))]) == 0
     assert "pending list: PASS" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("key", ["padlib:arcs:sg13g2_IOPadOut4mA/typ", "padlib:reference",
-                                 "bidirpadwatch:kit-median:sg13g2_IOPadOut4mA",
-                                 "bidirpadwatch:unseen-points", "bidirpadwatch:timed-paths:x"])
-def test_accuracy_row_fails(tmp_path, key):
-    path = _list(tmp_path, f"bidirpadwatch:unbuilt:diff  not built yet\n{key}  missed by 6%\n")
-    assert pending.main([str(path), str(_run(tmp_path, []))]) == 1
+# ------------------------------------------------------------------------------
+# Rows of each kind
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("row", [
+    "bidirpadwatch:pad:sg13g2_IOPadIn  not built yet: needs the Input model",
+    "bidirpadwatch:arc:pad-p2c  not built yet: receiver arcs",
+    "bidirpadwatch:unbuilt:whole-path  not built yet: pad through a lossy line within 10%",
+    "bidirpadwatch:unbuilt:timed-paths  not built yet: OpenSTA paths within 10%",
+    "bidirpadwatch:fault:clamp-subtracted-twice  not built yet: caught by the off-grid I-V bound",
+    "bidirpadwatch:next:package-parasitics  next release: [Package] and per-pin R, L and C",
+    "bidirpadwatch:tool:signoff-reference  tool: the reference check compares no pad table",
+    "bidirpadwatch:peer:m1/Pulldown/412  eda-ibis-parser reads 1.0e-3 as 1.0",
+    "bidirpadwatch:miss:power-clamp-sign  a flipped sign in one row passes every check",
+    "padlib:spec  the configuration has no spec row yet",
+])
+def test_row_of_each_kind_passes(tmp_path, row):
+    assert _status(tmp_path, row + "\n") == 0
 
 
-def test_unbuilt_row_of_the_same_name_is_no_accuracy_row(tmp_path):
-    path = _list(tmp_path, "bidirpadwatch:unbuilt:timed-paths  not built yet\n")
-    assert pending.main([str(path), str(_run(tmp_path, []))]) == 0
+@pytest.mark.parametrize("row", [
+    "padlib:arcs:sg13g2_IOPadOut4mA/typ  missed by 6%",
+    "padlib:reference  median 27%",
+    "bidirpadwatch:kit-median:sg13g2_IOPadOut4mA  missed by 26%",
+    "bidirpadwatch:unseen-points  missed by 6%",
+    "bidirpadwatch:timed-paths:x  missed by 12%",
+    "bidirpadwatch:whole-path:sg13g2_IOPadOut16mA  missed by 14%",
+    "bidirpadwatch:playback:delay  falling edge 5.2% fast",
+    "bidirpadwatch:unbuilt:delay  missed by 5.2% into 100 ohm",
+    "bidirpadwatch:pad:sg13g2_IOPadOut16mA  falling delay misses by 5.2%",
+    "bidirpadwatch:miss:capacitance  written 2x the charge run",
+    "bidirpadwatch:capcheck:c2p  11% over",
+])
+def test_measured_miss_of_an_accuracy_check_fails(tmp_path, row, capsys):
+    assert _status(tmp_path, UNBUILT + row + "\n") == 1
+    assert "pending list: FAIL" in capsys.readouterr().out
 
 
-def test_omitted_pad_must_be_listed(tmp_path):
-    run = _run(tmp_path, ["sg13g2_IOPadOut4mA/slow"])
-    bare = _list(tmp_path, "bidirpadwatch:unbuilt:diff  not built yet\n")
-    assert pending.main([str(bare), str(run)]) == 1
-    listed = _list(tmp_path, "bidirpadwatch:unbuilt:diff  not built yet\n"
-                             "padlib:liberty:sg13g2_IOPadOut4mA/slow/present  cell_rise misses by 3.1%\n")
-    assert pending.main([str(listed), str(run)]) == 0
+@pytest.mark.parametrize("row", [
+    "bidirpadwatch:pad:sg13g2_IOPadIn  needs the Input model",
+    "bidirpadwatch:next:npn  later",
+    "bidirpadwatch:tool:signoff  the command is slow",
+    "bidirpadwatch:wish:plots  nice to have",
+])
+def test_row_without_its_kind_s_reason_fails(tmp_path, row):
+    assert _status(tmp_path, row + "\n") == 1
 
+
+# ------------------------------------------------------------------------------
+# Presence rows and omissions
+# ------------------------------------------------------------------------------
+
+def test_presence_rows_match_omissions_both_ways(tmp_path, capsys):
+    rows = ("padlib:liberty:sg13g2_IOPadOut4mA/slow/present  cell_rise misses by 3.1%\n"
+            "bidirpadwatch:ibis:sg13g2_IOPadOut16mA/typ/present  falling delay -5.2% into 100ohm@iovdd\n")
+    assert _status(tmp_path, UNBUILT + rows, [LIBERTY_OMISSION, IBIS_OMISSION]) == 0
+
+
+@pytest.mark.parametrize("omitted", [[LIBERTY_OMISSION], [IBIS_OMISSION]])
+def test_omission_without_its_row_fails(tmp_path, omitted, capsys):
+    assert _status(tmp_path, UNBUILT, omitted) == 1
+    assert "is missing: the run left the part out" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("row", [
+    "padlib:liberty:sg13g2_IOPadOut4mA/slow/present  cell_rise misses by 3.1%",
+    "bidirpadwatch:ibis:sg13g2_IOPadOut16mA/typ/present  falling delay -5.2%",
+])
+def test_presence_row_without_its_omission_fails(tmp_path, row, capsys):
+    assert _status(tmp_path, UNBUILT + row + "\n") == 1
+    assert "the run left no such part out" in capsys.readouterr().out
+
+
+def test_presence_row_of_the_other_format_fails(tmp_path):
+    row = "bidirpadwatch:ibis:sg13g2_IOPadOut4mA/slow/present  misses by 3.1%\n"
+    assert _status(tmp_path, row, [LIBERTY_OMISSION]) == 1
+
+
+def test_presence_row_without_its_error_fails(tmp_path, capsys):
+    row = "padlib:liberty:sg13g2_IOPadOut4mA/slow/present  left out of the library\n"
+    assert _status(tmp_path, row, [LIBERTY_OMISSION]) == 1
+    assert "measured error" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("text", ["bidirpadwatch:unbuilt:diff\n", "nokey   reason\n",
                                   "bidirpadwatch::diff  reason\n"])
 def test_garbled_row_fails(tmp_path, text):
-    assert pending.main([str(_list(tmp_path, text)), str(_run(tmp_path, []))]) == 2
+    assert _status(tmp_path, text) == 2
+
+
+@pytest.mark.parametrize("manifest", ["{}", "not json", json.dumps({"omitted": ["a/b"]}),
+                                      json.dumps({"omitted": [{"format": "spef", "item": "a/b",
+                                                               "error": "1%"}]})])
+def test_garbled_manifest_fails(tmp_path, manifest):
+    path = _list(tmp_path, UNBUILT)
+    run = _run(tmp_path, [])
+    (run / "manifest.json").write_text(manifest)
+    assert pending.main([str(path), str(run)]) == 2
 
 
 def test_missing_inputs_fail(tmp_path):
     run = _run(tmp_path, [])
     assert pending.main([str(tmp_path / "absent"), str(run)]) == 2
-    path = _list(tmp_path, "bidirpadwatch:unbuilt:diff  not built yet\n")
+    path = _list(tmp_path, UNBUILT)
     assert pending.main([str(path), str(tmp_path / "norun")]) == 2
-    (run / "manifest.json").write_text("{}")
-    assert pending.main([str(path), str(run)]) == 2

@@ -6,7 +6,7 @@ import pytest
 
 from bidirpadwatch.corners import COLUMNS
 from bidirpadwatch.pads import PADS
-from bidirpadwatch.report import spread
+from bidirpadwatch.report import corner_spread, spread
 
 PAD = PADS["sg13g2_IOPadOut16mA"]
 COLUMNS_ALL = [COLUMNS["typ"], COLUMNS["min"], COLUMNS["max"]]
@@ -36,3 +36,33 @@ def test_spread_against_typ():
 
 def test_no_spread_without_other_columns():
     assert spread(models(), PAD, [COLUMNS["typ"]]) == []
+
+
+# ------------------------------------------------------------------------------
+# Inside the chapter's figures
+# ------------------------------------------------------------------------------
+
+def _inside(pullup_min, rising_min):
+    """Verdict of the min column's pullup and rising ramp rows; values exact in binary."""
+    data = models()
+    data[PAD.name]["half"]["typ"]["pullup"] = -0.625
+    data[PAD.name]["half"]["min"]["pullup"] = pullup_min
+    data[PAD.name]["ramp"]["rising", "typ"]["dt"] = 0.25
+    data[PAD.name]["ramp"]["rising", "min"]["dt"] = rising_min
+    lines = corner_spread([PAD], COLUMNS_ALL, data)
+    verdict = {}
+    for line in lines:
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if len(cells) == 6 and cells[1] == "min":
+            verdict[cells[2]] = cells[5]
+    return verdict["pullup current"], verdict["rising ramp time"]
+
+
+@pytest.mark.parametrize("pullup, rising, expected", [
+    (-0.6875,   0.3125,   ("yes", "yes")),     # +10% and +25%, at the limits
+    (-0.5625,   0.1875,   ("yes", "yes")),     # -10% and -25%
+    (-0.68751,  0.31251,  ("no", "no")),       # just past
+    (-0.56249,  0.18749,  ("no", "no")),
+])
+def test_inside_at_the_limit(pullup, rising, expected):
+    assert _inside(pullup, rising) == expected

@@ -192,8 +192,9 @@ def test_early_edge_fails():
         vt_tables(results, PAD, ALL, limit=1000)
 
 
-# sg13g2_IOPadOut4mA in the min column swings 4.1% of iovdd into 50 ohm to iovss,
-# so the smallest edge accepted is VT_LEAST_SWING (1% of iovdd)
+# sg13g2_IOPadOut4mA in the min column swings 4.1% of iovdd into 50 ohm to iovss
+# (wave.txt of job Out4mA.vt.rising.iovss.min, CI run of commit 8bc8e24), so the
+# smallest edge accepted is VT_LEAST_SWING (1% of iovdd)
 @pytest.mark.parametrize("share, fails", [
     ( 0.049, False),
     (-0.049, False),
@@ -213,6 +214,80 @@ def test_least_swing(share, fails):
             _waveform(results, PAD, "rising", "iovss", column)
     else:
         _waveform(results, PAD, "rising", "iovss", column)
+
+
+# ------------------------------------------------------------------------------
+# Resampling tolerance
+# ------------------------------------------------------------------------------
+
+def _edge(swing, start=0.0):
+    """A smooth edge on 2 ps steps whose rows the tolerance sets."""
+    grid = np.arange(0.0, 2e-9, VT_STEP)
+    return grid, start + swing * (1.0 - np.exp(-grid / 0.3e-9)) * (1.0 - np.exp(-grid / 0.05e-9))
+
+
+def _rows_needed(grid, curves, share):
+    least = min(abs(v[-1] - v[0]) for v in curves.values())
+    return len(method.place_rows(grid, list(curves.values()), lambda y: share * least, 10 ** 6))
+
+
+def _worst_share(grid, curves, rows):
+    worst = 0.0
+    for values in curves.values():
+        line = np.interp(grid, grid[rows], values[rows])
+        worst = max(worst, np.max(np.abs(line - values)) / abs(values[-1] - values[0]))
+    return worst
+
+
+def test_resample_keeps_the_nominal_tolerance_when_rows_allow():
+    grid, values = _edge(2.0)
+    curves = {"typ": values}
+    needed = _rows_needed(grid, curves, method.VT_TOLERANCE)
+    rows, share = method.resample(grid, curves, needed)
+    assert share == method.VT_TOLERANCE
+    assert len(rows) == needed
+
+
+def test_resample_one_row_short_widens_one_step():
+    grid, values = _edge(2.0)
+    curves = {"typ": values}
+    needed = _rows_needed(grid, curves, method.VT_TOLERANCE)
+    assert _rows_needed(grid, curves, method.VT_TOLERANCE * method.VT_WIDEN) < needed
+    rows, share = method.resample(grid, curves, needed - 1)
+    assert share == pytest.approx(method.VT_TOLERANCE * method.VT_WIDEN)
+    assert _worst_share(grid, curves, rows) <= share
+
+
+def test_resample_fails_past_the_widest_tolerance():
+    grid, values = _edge(2.0)
+    curves = {"typ": values}
+    widest = method.VT_TOLERANCE * method.VT_WIDEN ** method.VT_WIDENINGS
+    needed = _rows_needed(grid, curves, widest)
+    rows, share = method.resample(grid, curves, needed)
+    assert share == pytest.approx(widest)
+    with pytest.raises(MeasureError, match=f"more than {needed - 1} points even within 0.854%"):
+        method.resample(grid, curves, needed - 1)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 0.5), (0.5, 2.0)])
+def test_resample_tolerance_follows_the_least_swing(monkeypatch, first, second):
+    grid, one = _edge(first)
+    _, other = _edge(second, start=0.3)
+    seen = []
+
+    def record(x, curves, tolerance, limit, required=()):
+        seen.append(tolerance(None))
+        return [0, len(x) - 1]
+    monkeypatch.setattr(method, "place_rows", record)
+    method.resample(grid, {"typ": one, "min": other}, 1000)
+    least = min(abs(one[-1] - one[0]), abs(other[-1] - other[0]))
+    assert least < 0.5 * max(abs(one[-1] - one[0]), abs(other[-1] - other[0]))
+    assert seen == [pytest.approx(method.VT_TOLERANCE * least)]
+
+
+def test_written_tables_carry_their_tolerance(built):
+    tables, _ = built
+    assert all(table.tolerance == method.VT_TOLERANCE for table in tables.values())
 
 
 # ------------------------------------------------------------------------------

@@ -21,9 +21,9 @@ xdut ${ports} ${pad}
 set num_threads=1
 tran ${step} ${stop} 0 ${max_step}
 meas tran delay_rise trig v(c2p) val=${in_rise} rise=1 targ v(pad) val=${out_rise} rise=1
-meas tran slew_rise  trig v(pad) val=${out_low} rise=1 targ v(pad) val=${out_high} rise=1
+meas tran slew_rise  trig v(pad) val=${rise_low} rise=1 targ v(pad) val=${rise_high} rise=1
 meas tran delay_fall trig v(c2p) val=${in_fall} fall=1 targ v(pad) val=${out_fall} fall=1
-meas tran slew_fall  trig v(pad) val=${out_high} fall=1 targ v(pad) val=${out_low} fall=1
+meas tran slew_fall  trig v(pad) val=${fall_high} fall=1 targ v(pad) val=${fall_low} fall=1
 meas tran settled_high find v(pad) at=${fall_start}
 meas tran settled_low  find v(pad) at=${check_low}
 echo "delay_rise $&delay_rise" > measures.txt

@@ -1,4 +1,4 @@
-* bidirpadwatch: supply currents at rest, ${pad}, c2p ${c2p}
+* bidirpadwatch: leakage power at rest, ${pad}, c2p ${c2p}
 .include corner.sp
 .include ${netlist}
 
@@ -17,7 +17,8 @@ xdut ${ports} ${pad}
 .control
 set num_threads=1
 op
-let p_vdd = -i(vvdd) * ${vdd}
+* c2p and c2p_en draw on the core driver's vdd, so their sources count under vdd
+let p_vdd = -i(vvdd) * ${vdd} - i(vc2p) * ${c2p} - i(vc2p_en) * ${c2p_en}
 let p_iovdd = -i(viovdd) * ${iovdd}
 let v_pad = v(pad)
 echo "p_vdd $&p_vdd" > measures.txt

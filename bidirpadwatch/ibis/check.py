@@ -189,13 +189,22 @@ def check_file(ibis, real_name=None):
             if len(value) > limits[kind]:
                 add(f"{kind}-name-length", line, f"{kind} name {value} has {len(value)} characters, over "
                     f"{limits[kind]}", cite(SECTION[kind]))
+        # model names are case sensitive, the reserved names POWER, GND and NC are not
         if model.lower() not in RESERVED_MODELS and model not in ibis.models:
             add("undefined-model", line, f"pin {pin} names model {model}, which no [Model] defines",
                 cite("Section 5, [Pin]"))
-    for name, model in ibis.models.items():
-        if len(name) > limits["model"]:
-            add("model-name-length", model.line, f"model name {name} has {len(name)} characters, over "
-                f"{limits['model']}", cite(SECTION["model"]))
+
+    # models, repeats included
+    if not ibis.all_models:
+        add("no-model", 1, "no [Model]; the file describes no buffer", cite("Section 6, [Model]"))
+    for model in ibis.all_models:
+        first = ibis.models[model.name]
+        if first is not model:
+            add("repeated-model", model.line, f"[Model] {model.name} at line {model.line} repeats the "
+                f"[Model] at line {first.line}", cite("Section 6, [Model]"))
+        if len(model.name) > limits["model"]:
+            add("model-name-length", model.line, f"model name {model.name} has {len(model.name)} characters, "
+                f"over {limits['model']}", cite(SECTION["model"]))
         found += _model(model, limits, cite)
     return found
 
@@ -450,12 +459,12 @@ def main(argv):
         print(f"check: error: {error}", file=sys.stderr)
         return 2
     findings = check_file(ibis)
-    for model in ibis.models.values():
+    for model in ibis.all_models:
         findings += endpoint_findings(model)
         findings += order_findings(model)
         findings += ramp_findings(model, ibis.version if ibis.version in LIMITS else "5.1")
     for finding in sorted(findings, key=lambda f: (f.line, f.rule)):
         print(finding.text(path))
     print(f"{path}: {'FAIL' if findings else 'PASS'} ({len(findings)} findings, IBIS {ibis.version}, "
-          f"{len(ibis.models)} models)")
+          f"{len(ibis.all_models)} models)")
     return 1 if findings else 0

@@ -20,8 +20,9 @@ VT_SETTLE = 1e-3                # of the swing
 VT_QUIET = 0.25                 # of the window that must stay settled
 VT_EARLY = 0.02                 # of the swing, a move before time zero
 VT_LEAST_SWING = 0.01           # of iovdd, the smallest edge accepted
-VT_TOLERANCE = 5e-4             # of the swing, interpolation between written points
-VT_WIDENINGS = 8
+VT_TOLERANCE = 5e-4             # of the least swing, interpolation between written points
+VT_WIDEN = 1.5                  # step of the tolerance when the row limit binds
+VT_WIDENINGS = 7                # steps at most, so 0.854% of the least swing
 RAMP_START = 0.1e-9             # s, input ramp begins after the operating point
 FAST_SLEW = 0.02e-9             # s, 10-90% of the fastest Liberty index point
 R_FIXTURE = 50.0
@@ -114,6 +115,7 @@ class Table:
     values: dict
     dense_x: np.ndarray = None
     dense: dict = field(default_factory=dict)
+    tolerance: float = None         # V-T tables: share of the least swing kept between rows
 
 
 def _sweep(results, pad, state, column):
@@ -208,6 +210,9 @@ def esd_share(results, pad, column):
                                     ("power_clamp", above, "pullup", "no_esd_pullup")):
         diode = sweeps[full][point] - sweeps[bare][point]
         clamp = sweeps["off"][point]
+        if clamp == 0:
+            raise MeasureError(f"{pad.name} {column.name}: no clamp current at {point * LATTICE:.3f} V, "
+                               "so the ESD diodes' share cannot be formed")
         share[name] = {"volts": point * LATTICE, "diode": diode, "clamp": clamp,
                        "share": diode / clamp}
     return share
@@ -242,7 +247,7 @@ def _waveform(results, pad, edge, fixture, column):
     if time[last] > time[-1] - VT_QUIET * (time[-1] - time[0]):
         raise MeasureError(f"{name}: pad has not settled within {VT_SETTLE:.1%} of its swing "
                            f"by {time[-1] * 1e9:.2f} ns")
-    # feedthrough of the core edge moves the pad by well under 1% of the swing
+    # the core edge feeds through to the pad, so a move below VT_EARLY is allowed
     moved = settle_index(volts[::-1], start, swing, VT_EARLY)
     if time[len(volts) - 1 - moved] < zero:
         raise MeasureError(f"{name}: pad moved before the core input crossed 50%")
@@ -260,27 +265,39 @@ def vt_tables(results, pad, columns, limit):
             waves = {c.name: _waveform(results, pad, edge, fixture, c) for c in columns}
             end = max(w[4] for w in waves.values())
             grid = np.arange(0.0, end + 10 * VT_STEP, VT_STEP)
-            curves, swing = {}, []
+            curves = {}
             for name, (time, trace, start, final, _) in waves.items():
                 values = np.interp(grid, time, trace)
                 values[0], values[-1] = start, final
                 curves[name] = values
-                swing.append(abs(final - start))
-            # rows placed by interpolation error, widened only if the version's row limit binds
-            tolerance_volts = VT_TOLERANCE * min(swing)
-            for _ in range(VT_WIDENINGS):
-                try:
-                    rows = place_rows(grid, list(curves.values()), lambda y, t=tolerance_volts: t, limit)
-                    break
-                except MeasureError:
-                    tolerance_volts *= 1.5
-            else:
-                raise MeasureError(f"{pad.name} {edge} {fixture}: waveform needs more than {limit} points")
+            try:
+                rows, share = resample(grid, curves, limit)
+            except MeasureError as error:
+                raise MeasureError(f"{pad.name} {edge} {fixture}: {error}") from None
             tables[edge, fixture] = Table(grid[rows], {n: v[rows] for n, v in curves.items()},
-                                          grid, curves)
+                                          grid, curves, tolerance=share)
             details[edge, fixture] = {n: {"start": w[2], "final": w[3], "settle": w[4]}
                                       for n, w in waves.items()}
     return tables, details
+
+
+def resample(grid, curves, limit):
+    """Rows of a shared time column, and the tolerance they keep as a share of the least swing.
+
+    The tolerance starts at VT_TOLERANCE and is widened in VT_WIDEN steps only
+    while the version's row limit binds. The share that was used is written to
+    the report and the IBIS [Notes].
+    """
+    least = min(abs(values[-1] - values[0]) for values in curves.values())
+    share = VT_TOLERANCE
+    for step in range(VT_WIDENINGS + 1):
+        try:
+            return place_rows(grid, list(curves.values()), lambda y, t=share * least: t, limit), share
+        except MeasureError:
+            if step < VT_WIDENINGS:
+                share *= VT_WIDEN
+    raise MeasureError(f"waveform needs more than {limit} points even within {share:.3%} of its "
+                       f"least swing")
 
 
 def ramp(tables, columns):

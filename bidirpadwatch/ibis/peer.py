@@ -7,11 +7,48 @@
 import math
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
+from .. import pending
 from .read import COLUMNS, IV_TABLES, VT_TABLES, IbisReadError, read
 
 PEER = "eda-ibis-parser"
 TOLERANCE = 1e-9                # relative, both parse the same decimal text
+USAGE = "usage: bidirpadwatch peer FILE.ibs [FILE.ibs ...] [--pending FILE]"
+
+# ------------------------------------------------------------------------------
+# Keys of the pending list
+# ------------------------------------------------------------------------------
+# Every disagreement is keyed bidirpadwatch:peer:MODEL/TABLE/LINE, where TABLE
+# is the keyword without brackets and with spaces as underscores, and LINE is
+# the line of the file it stands on. Disagreements on one line share one key.
+#
+#   TABLE              LINE                                   disagreement
+#   an I-V or V-T      row                                    cell
+#   table, e.g.        subparameter (R_fixture, V_fixture)    subparameter
+#   Falling_Waveform   keyword of the table                   row count
+#                      first table, or [Model] without one    table count
+#   Ramp               dV/dt_r, dV/dt_f or R_load             [Ramp] value
+#   Model              [Model] keyword                        model only one reader found
+#                      [Model] keyword of the repeat          repeated model name
+#
+# A model only the peer found takes the peer's line. The keys do not name the
+# file, so one pending list serves every file given.
+
+KEY = "bidirpadwatch:peer:"
+
+
+class Miss(NamedTuple):
+    line: int
+    model: str
+    table: str
+    where: str
+    ours: object
+    theirs: object
+
+    @property
+    def key(self):
+        return f"{KEY}{self.model}/{self.table.replace(' ', '_')}/{self.line}"
 
 
 def _same(ours, theirs):
@@ -28,87 +65,168 @@ def _peer_number(text):
     return None if value is None else float(value)
 
 
+# ------------------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------------------
+
+def _tables(name, model, block):
+    misses = []
+    for keyword in IV_TABLES + VT_TABLES:
+        mine = model.tables.get(keyword, [])
+        theirs = block.get_blocks(keyword, quiet=True)
+        if len(mine) != len(theirs):
+            line = mine[0].line if mine else model.line
+            misses.append(Miss(line, name, keyword, f"{name} [{keyword}] count", len(mine), len(theirs)))
+            continue
+        for table, other in zip(mine, theirs):
+            content = other.table.content
+            if len(content) != len(table.rows):
+                misses.append(Miss(table.line, name, keyword, f"{name} [{keyword}] rows", len(table.rows),
+                                   len(content)))
+            for row, cells in zip(table.rows, content):
+                values = [_peer_number(c) for c in cells[:4]]
+                if not _same(row.x, values[0]):
+                    misses.append(Miss(row.line, name, keyword, f"{name} [{keyword}] first column", row.x,
+                                       values[0]))
+                for column, mine_value, their_value in zip(COLUMNS, row.values, values[1:]):
+                    if not _same(mine_value, their_value):
+                        misses.append(Miss(row.line, name, keyword, f"{name} [{keyword}] {column}", mine_value,
+                                           their_value))
+            for subparameter, (line, value) in table.subparameters.items():
+                node = other.get_node(subparameter) if hasattr(other, "get_node") else None
+                their_value = _peer_number(node.content) if node is not None else None
+                if not _same(value, their_value):
+                    misses.append(Miss(line, name, keyword, f"{name} [{keyword}] {subparameter}", value,
+                                       their_value))
+    return misses
+
+
+def _ramp(name, model, block):
+    misses = []
+    ramp = (block.get_blocks("Ramp", quiet=True) or [None])[0]
+    for label, (line, pairs) in model.ramp.items():
+        node = ramp.get_node(label) if ramp is not None else None
+        if node is None:
+            misses.append(Miss(line, name, "Ramp", f"{name} [Ramp] {label}", pairs, None))
+            continue
+        if isinstance(node.content, dict):
+            for column, pair in zip(COLUMNS, pairs):
+                text = node.content.get(column, "NA")
+                theirs = None if text.upper() == "NA" else tuple(_peer_number(p) for p in text.split("/"))
+                if (pair is None) != (theirs is None) or (pair and not all(map(_same, pair, theirs))):
+                    misses.append(Miss(line, name, "Ramp", f"{name} [Ramp] {label} {column}", pair, theirs))
+        elif not _same(pairs[0], _peer_number(node.content)):
+            misses.append(Miss(line, name, "Ramp", f"{name} [Ramp] {label}", pairs[0], node.content))
+    return misses
+
+
 def compare(path):
-    """Disagreements (line, where, ours, peer's) between the project's reader and the peer's."""
+    """The project's reading, the disagreements in the order found, and the peer's model count."""
     from ibis_parser import IBISParser
     ours = read(path)
     peer = IBISParser(str(path))
     peer.reader()
     misses = []
-    peer_models = {block.title: block for block in peer.get_blocks("Model")}
-    for name in sorted(set(peer_models) - set(ours.models)):
-        misses.append((0, f"[Model] {name}", "absent", "present"))
 
-    for name, model in ours.models.items():
-        block = peer_models.get(name)
-        if block is None:
-            misses.append((model.line, f"[Model] {name}", "present", "absent"))
+    # models paired by name and by order among models of that name
+    theirs = {}
+    for block in peer.get_blocks("Model", quiet=True):
+        theirs.setdefault(block.title, []).append(block)
+    seen = {}
+    for model in ours.all_models:
+        name = model.name
+        index = seen[name] = seen.get(name, -1) + 1
+        if index:
+            misses.append(Miss(model.line, name, "Model", f"[Model] {name} repeated",
+                               f"maps [Pin] to the first, line {ours.models[name].line}",
+                               f"{len(theirs.get(name, []))} blocks"))
+        blocks = theirs.get(name, [])
+        if index >= len(blocks):
+            misses.append(Miss(model.line, name, "Model", f"[Model] {name}", "present", "absent"))
             continue
-        for keyword in IV_TABLES + VT_TABLES:
-            mine = model.tables.get(keyword, [])
-            theirs = block.get_blocks(keyword) or []
-            if len(mine) != len(theirs):
-                line = mine[0].line if mine else model.line
-                misses.append((line, f"{name} [{keyword}] count", len(mine), len(theirs)))
-                continue
-            for table, other in zip(mine, theirs):
-                content = other.table.content
-                if len(content) != len(table.rows):
-                    misses.append((table.line, f"{name} [{keyword}] rows", len(table.rows), len(content)))
-                for row, cells in zip(table.rows, content):
-                    values = [_peer_number(c) for c in cells[:4]]
-                    if not _same(row.x, values[0]):
-                        misses.append((row.line, f"{name} [{keyword}] first column", row.x, values[0]))
-                    for column, mine_value, their_value in zip(COLUMNS, row.values, values[1:]):
-                        if not _same(mine_value, their_value):
-                            misses.append((row.line, f"{name} [{keyword}] {column}", mine_value, their_value))
-                for subparameter, (line, value) in table.subparameters.items():
-                    node = other.get_node(subparameter) if hasattr(other, "get_node") else None
-                    their_value = _peer_number(node.content) if node is not None else None
-                    if not _same(value, their_value):
-                        misses.append((line, f"{name} [{keyword}] {subparameter}", value, their_value))
+        misses += _tables(name, model, blocks[index])
+        misses += _ramp(name, model, blocks[index])
+    for name, blocks in theirs.items():
+        for block in blocks[seen.get(name, -1) + 1:]:
+            misses.append(Miss(block.line_number_range[0], name, "Model", f"[Model] {name}", "absent",
+                               "present"))
+    return ours, misses, sum(len(blocks) for blocks in theirs.values())
 
-        ramp = (block.get_blocks("Ramp") or [None])[0]
-        for label, (line, pairs) in model.ramp.items():
-            node = ramp.get_node(label) if ramp is not None else None
-            if node is None:
-                misses.append((line, f"{name} [Ramp] {label}", pairs, None))
-                continue
-            if isinstance(node.content, dict):
-                for column, pair in zip(COLUMNS, pairs):
-                    text = node.content.get(column, "NA")
-                    theirs = None if text.upper() == "NA" else tuple(_peer_number(p) for p in text.split("/"))
-                    if (pair is None) != (theirs is None) or (pair and not all(map(_same, pair, theirs))):
-                        misses.append((line, f"{name} [Ramp] {label} {column}", pair, theirs))
-            elif not _same(pairs[0], _peer_number(node.content)):
-                misses.append((line, f"{name} [Ramp] {label}", pairs[0], node.content))
-    return ours, misses
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def _arguments(argv):
+    files, listed = [], None
+    words = list(argv)
+    while words:
+        word = words.pop(0)
+        if word == "--pending":
+            if not words or listed is not None:
+                return None, None
+            listed = words.pop(0)
+        elif word.startswith("-"):
+            return None, None
+        else:
+            files.append(word)
+    return (files or None), listed
 
 
 def main(argv):
-    if not argv:
-        print("usage: bidirpadwatch peer FILE.ibs [FILE.ibs ...]", file=sys.stderr)
+    files, listed = _arguments(argv)
+    if files is None:
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         import ibis_parser  # noqa: F401
     except ImportError:
         print(f"peer: error: the peer parser {PEER} is not installed", file=sys.stderr)
         return 2
-    total = 0
-    for name in argv:
+    rows = []
+    if listed is not None:
+        try:
+            rows = [(n, k) for n, k, _ in pending.read_rows(listed) if k.startswith(KEY)]
+        except (pending.PendingError, OSError, UnicodeDecodeError) as error:
+            print(f"peer: error: {error}", file=sys.stderr)
+            return 2
+
+    found, empty = [], []
+    for name in files:
         path = Path(name)
         try:
-            ours, misses = compare(path)
+            ours, misses, counted = compare(path)
         except IbisReadError as error:
             print(f"peer: error: {error}", file=sys.stderr)
             return 2
         except Exception as error:                 # the peer raises its own types
             print(f"peer: error: {PEER} could not read {path}: {error}", file=sys.stderr)
             return 2
-        points = sum(len(t.rows) * 4 for m in ours.models.values() for ts in m.tables.values() for t in ts)
-        for line, where, mine, theirs in misses:
-            print(f"{path}:{line}: miss: {where}: project reader {mine}, {PEER} {theirs}")
+        points = sum(len(t.rows) * 4 for m in ours.all_models for ts in m.tables.values() for t in ts)
+        for miss in misses:
+            print(f"{path}:{miss.line}: miss {miss.key}: {miss.where}: project reader {miss.ours}, "
+                  f"{PEER} {miss.theirs}")
         print(f"{path}: {len(misses)} disagreements over {points} table cells of "
-              f"{len(ours.models)} models ({PEER})")
-        total += len(misses)
-    return 1 if total else 0
+              f"{len(ours.all_models)} models ({PEER} {counted})")
+        # A file without a model compares nothing, so no pending row can pass it
+        if not ours.all_models:
+            print(f"{path}: the project reader found no [Model], so nothing was compared")
+            empty.append(path)
+        found += misses
+
+    if listed is None:
+        return 1 if found or empty else 0
+
+    # each disagreement against its own row
+    keys = {miss.key for miss in found}
+    listed_keys = {key for _, key in rows}
+    unlisted = sorted(keys - listed_keys)
+    stale = [(number, key) for number, key in rows if key not in keys]
+    for key in unlisted:
+        print(f"{listed}: no row {key}")
+    for number, key in stale:
+        print(f"{listed}:{number}: stale row {key}, no such disagreement")
+    failed = bool(unlisted or stale or empty)
+    print(f"{listed}: {'FAIL' if failed else 'PASS'} ({len(keys) - len(unlisted)} of {len(keys)} keys listed, "
+          f"{len(stale)} stale rows)")
+    return 1 if failed else 0

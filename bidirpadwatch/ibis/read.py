@@ -116,7 +116,8 @@ class IbisFile:
     component_line: int = 0
     package: dict = field(default_factory=dict)         # R_pkg, L_pkg, C_pkg -> (line, [cells])
     pins: list = field(default_factory=list)            # (line, pin, signal, model)
-    models: dict = field(default_factory=dict)
+    models: dict = field(default_factory=dict)          # name -> first [Model] of that name
+    all_models: list = field(default_factory=list)      # every [Model] in file order, repeats too
     end_line: int = 0
     lengths: list = field(default_factory=list)         # (line number, characters)
 
@@ -234,6 +235,7 @@ def read(path):
         elif key == "model":
             model = Model(entry.argument, entry.line)
             result.models.setdefault(entry.argument, model)
+            result.all_models.append(model)
         elif key == "end":
             result.end_line = entry.line
             model = None

@@ -35,33 +35,36 @@ class Arcs:
     worst: dict = field(default_factory=dict)       # quantity -> (error s, allowed s, point)
 
 
-def _ramp(header, slew):
-    """Full 0-100% time of the straight input ramp whose threshold time equals slew."""
-    span = (header.thresholds["slew_upper_threshold_pct_rise"]
-            - header.thresholds["slew_lower_threshold_pct_rise"]) / 100.0
+def _ramp(header, slew, edge):
+    """0-100% time of the straight input ramp whose threshold time on this edge equals slew."""
+    span = (header.thresholds[f"slew_upper_threshold_pct_{edge}"]
+            - header.thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100.0
     return slew * header.time * header.derate / span
 
 
 def arc_values(pad, corner, header, slew, load, window):
-    ramp = _ramp(header, slew)
     rise_start = START
-    fall_start = rise_start + ramp + window
-    stop = fall_start + ramp + window
+    rise_end = rise_start + _ramp(header, slew, "rise")
+    fall_start = rise_end + window
+    fall_end = fall_start + _ramp(header, slew, "fall")
+    stop = fall_end + window
     vdd, iovdd = header.voltage["vdd"], header.voltage["iovdd"]
     th = header.thresholds
     return {
         "pad": pad.name, "ports": " ".join(pad.ports), "vdd": vdd, "iovdd": iovdd,
         "c2p_en": vdd, "slew": slew * header.time, "load": load * header.capacitance,
-        "rise_start": rise_start, "rise_end": rise_start + ramp,
-        "fall_start": fall_start, "fall_end": fall_start + ramp,
+        "rise_start": rise_start, "rise_end": rise_end,
+        "fall_start": fall_start, "fall_end": fall_end,
         "step": 1e-12, "stop": stop, "max_step": max(1e-12, window * MAX_STEP_SHARE),
         "check_low": stop - 0.01 * window,
         "in_rise": th["input_threshold_pct_rise"] / 100 * vdd,
         "in_fall": th["input_threshold_pct_fall"] / 100 * vdd,
         "out_rise": th["output_threshold_pct_rise"] / 100 * iovdd,
         "out_fall": th["output_threshold_pct_fall"] / 100 * iovdd,
-        "out_low": th["slew_lower_threshold_pct_rise"] / 100 * iovdd,
-        "out_high": th["slew_upper_threshold_pct_rise"] / 100 * iovdd,
+        "rise_low": th["slew_lower_threshold_pct_rise"] / 100 * iovdd,
+        "rise_high": th["slew_upper_threshold_pct_rise"] / 100 * iovdd,
+        "fall_low": th["slew_lower_threshold_pct_fall"] / 100 * iovdd,
+        "fall_high": th["slew_upper_threshold_pct_fall"] / 100 * iovdd,
     }
 
 
@@ -158,6 +161,18 @@ def pin_capacitance(result, header):
     return {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
 
 
+# Leakage is the DC power that each supply delivers to the pad at rest, from one
+# operating point per when state at the corner's temperature. c2p is held by an
+# ideal source at 0 V or vdd as the state names it, c2p_en (on pads that have one)
+# at vdd so that the driver is enabled, and the pad pin is left open with no load
+# or source, so the driver alone sets its level, which is checked against the state
+# to 1% of iovdd. The iovdd figure is the power of the iovdd source.
+# The vdd figure is the power of the vdd source plus that of the c2p and c2p_en
+# sources, because in the chip those pins are driven from the core vdd rail and
+# the driving cell's own leakage does not contain the current they draw. The
+# ground sources sit at 0 V and deliver none. The group without a when condition
+# holds the mean of the states.
+
 def leak_jobs(pad, corner, header, netlist):
     vdd, iovdd = header.voltage["vdd"], header.voltage["iovdd"]
     jobs = []
@@ -181,3 +196,48 @@ def leakage(results, pad, corner, header):
         states.append((when, {"vdd": measures["p_vdd"] / header.power,
                               "iovdd": measures["p_iovdd"] / header.power}))
     return states
+
+
+# ------------------------------------------------------------------------------
+# Load limit
+# ------------------------------------------------------------------------------
+
+def crossing(loads, transitions, limit):
+    """Load at which one transition row first reaches limit, and where it lies.
+
+    The place is "inside" the load index, "below" it (extrapolated along the
+    first interval) or "beyond" it, where the row stays under the limit and the
+    last load is returned instead of extrapolating past the table.
+    """
+    loads = np.asarray(loads, dtype=float)
+    row = np.asarray(transitions, dtype=float)
+    if not np.all(np.isfinite(row)):
+        raise MeasureError(f"transition row {row.tolist()} holds a non-finite value")
+
+    if row[0] >= limit:
+        if row[0] == limit:
+            return float(loads[0]), "inside"
+        if row[1] <= row[0]:
+            raise MeasureError(f"transition over {limit:g} at the first load {loads[0]:g} "
+                               f"and not rising over the first interval, so no load limit can be set")
+        load = loads[0] - (row[0] - limit) / (row[1] - row[0]) * (loads[1] - loads[0])
+        if load <= 0:
+            raise MeasureError(f"transition reaches {limit:g} at {load:.4g}, at or below zero load")
+        return float(load), "below"
+
+    above = np.nonzero(row >= limit)[0]
+    if above.size == 0:
+        return float(loads[-1]), "beyond"
+    j = int(above[0]) - 1
+    load = loads[j] + (limit - row[j]) / (row[j + 1] - row[j]) * (loads[j + 1] - loads[j])
+    return float(load), "inside"
+
+
+def max_capacitance(arcs, limit):
+    """Load where the greater of rise_transition and fall_transition reaches limit, at the first slew."""
+    slew = arcs.slews[0]
+    found = []
+    for quantity in ("slew_rise", "slew_fall"):
+        row = [arcs.points[slew, load][quantity] for load in arcs.loads]
+        found.append(crossing(arcs.loads, row, limit))
+    return min(found, key=lambda item: item[0])

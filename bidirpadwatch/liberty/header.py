@@ -17,7 +17,8 @@ COPIED = (
     "output_threshold_pct_rise", "output_threshold_pct_fall",
     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
+    "slew_derate_from_library", "default_max_transition",
+    "nom_process", "nom_temperature", "nom_voltage",
 )
 GROUPS = ("operating_conditions", "input_voltage", "output_voltage")
 
@@ -45,6 +46,7 @@ class Header:
     power: float         # watts per library leakage power unit
     thresholds: dict
     derate: float
+    max_transition: float  # default_max_transition in library time units
     voltage: dict
     library: object
 
@@ -120,12 +122,15 @@ def read_header(path):
         if str(load_unit).lower() not in UNITS or not str(load_unit).lower().endswith("f"):
             raise ValueError(f"capacitive_load_unit {load_unit} is no capacitance unit")
         thresholds = {name: float(library[name]) for name in COPIED if "threshold_pct" in name}
+        max_transition = float(library["default_max_transition"])
+        if not max_transition > 0:
+            raise ValueError(f"default_max_transition {max_transition:g} is not positive")
         return Header(
             path=str(path), name=str(library.args[0]), attributes=attributes, groups=groups,
             time=_scale(library["time_unit"], "s"),
             capacitance=float(load_value) * UNITS[str(load_unit).lower()],
             power=_scale(library["leakage_power_unit"], "w"),
             thresholds=thresholds, derate=float(library["slew_derate_from_library"]),
-            voltage=voltage, library=library, text=text)
+            max_transition=max_transition, voltage=voltage, library=library, text=text)
     except (InputError, ValueError, TypeError, KeyError) as error:
         raise InputError(f"kit Liberty {path}: header value unreadable: {error}") from None

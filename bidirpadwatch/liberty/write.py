@@ -4,9 +4,18 @@
 
 from liberty.types import EscapedString
 
-from .characterize import QUANTITIES, TABLES
+from ..errors import MeasureError
+from .characterize import QUANTITIES, TABLES, max_capacitance
 
 SENSE = {"Output": "positive_unate"}
+
+# Written beside a max_capacitance that is not a crossing inside the load index
+LOAD_LIMIT_NOTES = {
+    "below":  "transition over default_max_transition at the first load point, "
+              "extrapolated along the first load interval",
+    "beyond": "transition under default_max_transition up to the last load point, "
+              "limited to that point",
+}
 
 
 def _value(value):
@@ -60,12 +69,23 @@ def library_text(name, header, cells, provenance):
                 "  }"]
 
     for cell in cells:
-        out += _cell(cell)
+        out += _cell(cell, header)
     out.append("}")
     return "\n".join(out) + "\n"
 
 
-def _cell(cell):
+def _max_capacitance(pad, arcs, header):
+    try:
+        load, place = max_capacitance(arcs, header.max_transition)
+    except MeasureError as error:
+        raise MeasureError(f"{pad.name}: max_capacitance: {error}") from None
+    line = f"      max_capacitance : {load:.6g};"
+    if place in LOAD_LIMIT_NOTES:
+        line += f" /* {LOAD_LIMIT_NOTES[place]} */"
+    return line
+
+
+def _cell(cell, header):
     pad, arcs = cell["pad"], cell["arcs"]
     template = template_name(pad, arcs)
     out = [f"  cell ({pad.name}) {{",
@@ -95,7 +115,7 @@ def _cell(cell):
             '      output_voltage : "pad";',
             "      related_ground_pin : iovss;",
             "      related_power_pin : iovdd;",
-            f"      max_capacitance : {arcs.loads[-1]:.6g};",
+            _max_capacitance(pad, arcs, header),
             "      timing () {",
             '        related_pin : "c2p";',
             f"        timing_sense : {SENSE[pad.model_type]};",

@@ -5,6 +5,7 @@ library (sg13g2_io_typ_1p2V_3p3V_25C) {
   capacitive_load_unit (1,pf);
   time_unit : "1ns";
   voltage_unit : "1V";
+  leakage_power_unit : "1pW";
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -25,10 +26,39 @@ library (sg13g2_io_typ_1p2V_3p3V_25C) {
   }
   cell (sg13g2_IOPadOut4mA) {
     pad_cell : true;
+    leakage_power () {
+      value : 172.5;
+      when : "!c2p&!pad";
+      related_pg_pin : iovdd;
+    }
+    leakage_power () {
+      value : 413;
+      when : "!c2p&!pad";
+      related_pg_pin : vdd;
+    }
+    leakage_power () {
+      value : 118.75;
+      when : "c2p&pad";
+      related_pg_pin : iovdd;
+    }
+    leakage_power () {
+      value : 607;
+      when : "c2p&pad";
+      related_pg_pin : vdd;
+    }
+    leakage_power () {
+      value : 145.625;
+      related_pg_pin : iovdd;
+    }
+    leakage_power () {
+      value : 510;
+      related_pg_pin : vdd;
+    }
     pin (pad) {
       direction : "output";
       is_pad : true;
       function : "c2p";
+      max_capacitance : 1.25;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;

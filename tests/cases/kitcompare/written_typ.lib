@@ -1,10 +1,11 @@
-/* written_typ.lib   written library, values equal to kit_typ.lib */
+/* written_typ.lib   written library, tables equal to kit_typ.lib, load limit and leakage not */
 
 library (bidirpadwatch_typ_1p2V_3p3V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   time_unit : "1ns";
   voltage_unit : "1V";
+  leakage_power_unit : "1pW";
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -25,10 +26,39 @@ library (bidirpadwatch_typ_1p2V_3p3V_25C) {
   }
   cell (sg13g2_IOPadOut4mA) {
     pad_cell : true;
+    leakage_power () {
+      value : 345;
+      when : "!c2p&!pad";
+      related_pg_pin : iovdd;
+    }
+    leakage_power () {
+      value : 206.5;
+      when : "!c2p&!pad";
+      related_pg_pin : vdd;
+    }
+    leakage_power () {
+      value : 475;
+      when : "c2p&pad";
+      related_pg_pin : iovdd;
+    }
+    leakage_power () {
+      value : 758.75;
+      when : "c2p&pad";
+      related_pg_pin : vdd;
+    }
+    leakage_power () {
+      value : 410;
+      related_pg_pin : iovdd;
+    }
+    leakage_power () {
+      value : 482.625;
+      related_pg_pin : vdd;
+    }
     pin (pad) {
       direction : "output";
       is_pad : true;
       function : "c2p";
+      max_capacitance : 1.5;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;

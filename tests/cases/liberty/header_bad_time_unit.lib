@@ -12,6 +12,7 @@ library (header_case) {
   voltage_map (iovdd, 3.3);
   voltage_map (iovss, 0);
   voltage_map (vss, 0);
+  default_max_transition : 1200;
   input_threshold_pct_fall : 45;
   input_threshold_pct_rise : 55;
   nom_process : 1;

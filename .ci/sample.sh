@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# sample.sh   extract the CI sample into build/ci
+# ==============================================================================
+# Run from the project's root. Exit 1 from extract (a part left out of the
+# written files) is accepted only when every omission stands in signoff/pending
+# as its presence row and every presence row matches an omission.
+
+set -euo pipefail
+
+CI_PADS="sg13g2_IOPadOut4mA,sg13g2_IOPadOut16mA"
+CI_CORNERS="typ,slow,fast"
+CI_RUN="build/ci"
+WORKERS=2
+
+extract_sample() {
+    local status=0
+    # the package is imported from this tree, so a fault patch applied to it takes effect
+    python3 -m bidirpadwatch.cli extract --pad "${CI_PADS}" --corners "${CI_CORNERS}" \
+        --out "${CI_RUN}" --jobs "${WORKERS}" || status=$?
+    if [ "${status}" -eq 1 ]; then
+        echo "extract left parts out of the written files; each must stand in signoff/pending"
+        python3 -m bidirpadwatch.pending signoff/pending "${CI_RUN}"
+        return
+    fi
+    return "${status}"
+}
+
+if [ "${BASH_SOURCE[0]}" = "$0" ]; then
+    extract_sample
+fi

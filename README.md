@@ -34,8 +34,12 @@ The bench needs the following programs on the machine.
 |---|---|
 | ngspice 45 | Every simulation, one solver thread per run |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | Netlists, device models, `.spiceinit`, the sg13g2_io Liberty headers and tables |
+| Python 3.10 or newer | The package, with NumPy, liberty-parser and tqdm |
 | `signoff` | The project's sign-off of the written Liberty libraries |
 | OpenSTA (`sta`) and Yosys | Read by `signoff`; Yosys also maps the pad ring of `synth/` in CI |
+
+PDK_ROOT must be set to the folder that holds `ihp-sg13g2`. Every command and
+`.ci/run` stop with a message when it is not.
 
 `signoff run signoff/padlib.toml` prints a verdict as its last line. Only a
 last line of `SIGNOFF PASS` is signed off. Items that are not built or not
@@ -43,6 +47,22 @@ met yet stand in `signoff/pending`, which CI prints. The command's reference
 check compares no sg13g2_io table (a `tool:` row in the list), so
 `bidirpadwatch kitcompare` holds the median error against the kit's tables to
 25% and stops CI when it is missed.
+
+The pending list has one row per item, a key and then a plain reason. The
+kinds of row and how each reason must begin are given below. An accuracy check
+(kit median, arcs, reference, delay at unseen loads, I-V points off the grid,
+capacitance, whole path, timed paths) may stand on the list only as a part
+that is not built yet. `python3 -m bidirpadwatch.pending signoff/pending RUN`
+enforces these rules, and CI fails when it fails.
+
+| Key | Reason begins with | Use |
+|---|---|---|
+| `bidirpadwatch:pad:PAD`, `:arc:ARC`, `:unbuilt:PART`, `:fault:FAULT` | `not built yet` | A part of the specification that is not built |
+| `bidirpadwatch:next:ITEM` | `next release` | An item of the next release |
+| `bidirpadwatch:tool:ITEM` | `tool:` | A fault of `signoff` itself, with what was seen |
+| `bidirpadwatch:peer:MODEL/TABLE/LINE` | | One disagreement of the peer parser |
+| `bidirpadwatch:miss:CASE` | | A test case or probe that fails, kept as a listed miss |
+| `padlib:liberty:PAD/CORNER/present`, `bidirpadwatch:ibis:PAD/COLUMN/present` | the measured error | A part left out of the written files, which must match an omission in the run's manifest, and the reverse |
 
 ## 3 Commands
 
@@ -52,14 +72,24 @@ request or a missing input, and nothing is written.
 | Command | Result |
 |---|---|
 | `bidirpadwatch extract --pad PAD[,PAD] --corners typ,slow,fast --out DIR` | Run folder with netlists, IBIS file, Liberty libraries and a report |
-| `bidirpadwatch kitcompare DIR` | Median error of every delay and slew against the kit's tables, per pad and corner, at most 25% |
+| `bidirpadwatch kitcompare DIR` | Median error of every delay and slew against the kit's tables, per pad and corner, at most 25%, and the ratio of max_capacitance and of each leakage state to the kit's (compared, not gated) |
 | `bidirpadwatch check FILE.ibs` | Keyword, table-structure and version-limit rules, [Ramp] against the written waveforms, and two checks of the IBIS Quality Specification |
 | `bidirpadwatch peer FILE.ibs` | Every table cell read again by the peer parser and compared with the project's reader |
 | `bidirpadwatch capcheck DIR` | c2p capacitance read back from each library against a fresh charge run, within 5% or 10 fF |
 
-`extract` runs two ngspice workers by default (`--jobs N`). The corner `typ`
-is required because it gives the IBIS typ column. An `--out` folder that exists
-must be a run folder, recognised by its `manifest.json`.
+`extract` runs two ngspice workers by default (`--jobs N`) and shows a
+progress bar when its error output is a terminal. The corner `typ` is required
+because it gives the IBIS typ column. An `--out` folder that exists must be a
+run folder, recognised by its `manifest.json`. The run is written into a new
+folder beside it (`.NAME.*.partial`) and replaces the old run only when it has
+finished. A failed run leaves the old folder as it was and keeps the partial
+folder, whose path it prints, for the deck and log of the failed job.
+
+A pad whose Liberty tables miss the interpolation bound between grid points
+after refinement is left out of that corner's library. `extract` then writes
+everything else, names the pad, corner and worst error, lists the omission in
+the manifest and exits 1. CI accepts that status only when the omission stands
+in `signoff/pending` as a presence row.
 
 With `--executor dask:ADDRESS` the same jobs go to a Dask distributed cluster
 whose workers share the file system. An address that cannot be reached stops
@@ -69,9 +99,32 @@ installed with `pip install ".[dask]"`.
 The peer parser is eda-ibis-parser from PyPI. The package that the registry
 serves under the name pybis is a client for a laboratory database, not an IBIS
 parser, so the nearest served IBIS parser stands in. A disagreement between the
-two readers is printed with its line and must stand in `signoff/pending`.
+two readers is printed with its key `bidirpadwatch:peer:MODEL/TABLE/LINE`.
+With `--pending signoff/pending`, as CI runs it, the command passes only when
+every disagreement has a row of exactly its key and every such row matches a
+disagreement.
 
-## 4 Result cache
+## 4 Liberty figures
+
+Each pad pin's max_capacitance is the load at which the worse of
+rise_transition and fall_transition at the fastest input slew reaches the
+header's default_max_transition, by linear interpolation along the load axis.
+Where the transition stays below the limit up to the last load point, that
+point is written. Where it is already above the limit at the first load point,
+the value is extrapolated along the first interval. Both cases carry a comment
+on the same line of the library.
+
+Leakage is the DC power that each supply delivers to the pad at rest, from one
+operating point per `when` state at the corner's temperature. c2p is held by an
+ideal source at 0 V or vdd as the state names it, c2p_en (on pads that have
+one) is held at vdd so that the driver is enabled, and the pad pin is left
+open, so that the driver alone sets its level. That level is checked against
+the state to 1% of iovdd. The iovdd figure is the power of the iovdd source.
+The vdd figure is the power of the vdd source plus that of the c2p and c2p_en
+sources, because those pins are driven from the core vdd rail in the chip. The
+group without a `when` condition holds the mean of the states.
+
+## 5 Result cache
 
 Each ngspice job is looked up in a cache before it runs. The key is a SHA-256
 over the items below, so a job runs again exactly when one of them changes.
@@ -96,20 +149,20 @@ project for each run, so every landing simulates afresh.
 then warm, and prints both wall times, the jobs run, the ngspice CPU seconds
 and the pool efficiency.
 
-## 5 Run folder
+## 6 Run folder
 
 A run folder holds the following files.
 
 | Path | Contents |
 |---|---|
-| `manifest.json` | Pads, corners, simulator options, ngspice version, the hash of every kit file read and of every generated netlist, jobs run and taken from the cache |
+| `manifest.json` | Pads, corners, simulator options, ngspice version, the hash of every kit file read and of every generated netlist, jobs run and taken from the cache, and every part left out of the written files with its error |
 | `netlists/` | Generated pad netlists, each with a header naming its changes to the kit's circuit |
 | `jobs/` | One folder per ngspice run with its deck, `.spiceinit` copy, log and outputs |
 | `ibis/bidirpadwatch.ibs` | IBIS 5.1 file, one [Model] per pad, columns in typ, min, max order |
 | `liberty/bidirpadwatch_*.lib` | One library per corner with header attributes copied from the kit's sg13g2_io library |
-| `report.md` | Currents, ramps, C_comp, ESD share, corner spread against typ and grid interpolation error |
+| `report.md` | Currents, ramps, C_comp, ESD share, V-T resampling tolerance, corner spread against typ and grid interpolation error |
 
-## 6 Conditions
+## 7 Conditions
 
 Liberty corners follow the kit's sg13g2_io libraries. The IBIS min and max
 columns take the typical supplies less and plus 5%, as the table below shows.
@@ -120,7 +173,7 @@ columns take the typical supplies less and plus 5%, as the table below shows.
 | slow | mos_ss, res_wcs, cap_wcs | 125 C | 1.08 V, 3.00 V | min | 1.140 V, 3.135 V |
 | fast | mos_ff, res_bcs, cap_bcs | -40 C | 1.32 V, 3.60 V | max | 1.260 V, 3.465 V |
 
-## 7 Layout
+## 8 Layout
 
 The repository is laid out as follows.
 
@@ -131,5 +184,6 @@ The repository is laid out as follows.
 | `synth/` | Small pad-ring design and the Yosys script that maps it with a written library |
 | `bench/` | Cache benchmark, not run in CI |
 | `signoff/` | `padlib.toml`, the locked `padlib.limits.toml` and `pending` |
-| `tests/cases/`, `tests/fixtures/` | Own test inputs, and files taken from elsewhere |
+| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | Own test inputs, files taken from elsewhere, and the planted-fault patches of `signoff/padlib.toml` |
+| `.ci/` | `run`, the CI script, and `sample.sh`, which extracts the CI sample for CI and for every fault build |
 | `doc/` | Design review |
