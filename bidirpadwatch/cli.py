@@ -20,9 +20,24 @@ def _extract(args, argv):
                                  command="bidirpadwatch " + shlex.join(argv), executor=args.executor,
                                  progress=sys.stderr.isatty())
     print(report)
-    for (pad, corner), text in missed.items():
-        print(f"omitted from the library: {pad} at {corner}: {text}")
+    for entry in missed:
+        print(f"omitted from the {entry['format']} file: {entry['item']}: {entry['error']}")
     return 1 if missed else 0
+
+
+def _netlists(args, argv):
+    from . import netlist
+    from .kit import Kit
+    from .pads import BUILT, PADS
+    pads = [p for p in args.pad.split(",") if p]
+    for pad in pads:
+        if pad not in PADS:
+            raise InputError(f"unknown pad {pad}; known pads: {', '.join(BUILT)}")
+    if not pads:
+        raise InputError("no pad given")
+    for path in sorted(netlist.build(Kit(), pads, args.out).values()):
+        print(path)
+    return 0
 
 
 # Commands with their own argument parsing: module, help
@@ -31,6 +46,7 @@ CHECKS = {
     "check": ("bidirpadwatch.ibis.check", "IBIS keyword, table-structure and quality checks"),
     "peer": ("bidirpadwatch.ibis.peer", "IBIS tables read by a peer parser, point by point"),
     "capcheck": ("bidirpadwatch.capcheck", "written c2p capacitance against a charge run"),
+    "playback": ("bidirpadwatch.playback", "IBIS driver replayed against the transistor netlist"),
 }
 
 
@@ -52,6 +68,11 @@ def main(argv=None):
     extract.add_argument("--jobs", type=int, default=DEFAULT_WORKERS, help="ngspice workers")
     extract.add_argument("--executor", help="dask:ADDRESS to run the jobs on a Dask cluster")
     extract.set_defaults(handler=_extract)
+
+    netlists = commands.add_parser("netlists", help="write the flat pad netlists that extract simulates")
+    netlists.add_argument("--pad", required=True, help="PAD[,PAD]")
+    netlists.add_argument("--out", required=True, help="folder")
+    netlists.set_defaults(handler=_netlists)
 
     for name, (_, description) in CHECKS.items():
         command = commands.add_parser(name, help=description)

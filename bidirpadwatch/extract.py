@@ -12,15 +12,17 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import __version__, netlist
+from . import __version__, netlist, playback
 from .corners import COLUMNS, CORNERS, columns_for
 from .errors import InputError
 from .ibis import method
+from .ibis.read import read as read_ibis
 from .ibis.write import Writer
 from .cache import Cache
 from .jobs import DEFAULT_OPTIONS, Runner, close_executor, make_executor
 from .kit import Kit, sha256
 from .liberty import characterize as lib
+from .loads import DEFAULT as DEFAULT_LOADS
 from .liberty.header import read_header
 from .liberty.write import library_text
 from .pads import BUILT, PADS
@@ -100,8 +102,10 @@ def ibis_models(results, pads, columns):
     return models
 
 
-def write_ibis(path, pads, columns, models, provenance):
-    present = [c.name for c in columns]
+def write_ibis(path, pads, columns, models, provenance, present=None, replay_notes=()):
+    """One IBIS file of the given pads; present maps a pad to its written columns, the rest NA."""
+    every = [c.name for c in columns]
+    present = present or {pad.name: every for pad in pads}
     notes = [
         "I-V and V-T tables from ngspice runs of the kit's sg13g2_io transistor "
         "netlists, by the SPICE-to-IBIS procedure of 'Selecting the Best Model for a "
@@ -111,7 +115,7 @@ def write_ibis(path, pads, columns, models, provenance):
         "pulldown tables are the enabled sweeps less that sweep.",
     ]
     for column in COLUMNS.values():
-        if column.name in present:
+        if column.name in every:
             corner = CORNERS[column.corner]
             notes.append(f"Column {column.name}: {corner.mos}, {corner.temp:g} C, "
                          f"vdd {column.vdd:.3f} V, iovdd {column.iovdd:.3f} V.")
@@ -123,8 +127,9 @@ def write_ibis(path, pads, columns, models, provenance):
                            for edge, fixture in models[pad.name]["vt"])
         notes.append(f"{pad.name} V-T points: linear interpolation between them stays within "
                      f"this share of the table's least swing: {shares}.")
+    notes += list(replay_notes)
     notes += provenance
-    writer = Writer(IBIS_FILE, datetime.date.today().isoformat(),
+    writer = Writer(path.name, datetime.date.today().isoformat(),
                     f"bidirpadwatch {__version__}, ngspice runs of the IHP SG13G2 sg13g2_io pads", notes)
     writer.component("sg13g2_io", "IHP (SG13G2 open PDK)",
                      [(str(n + 1), f"{p.short.lower()}_pad", p.name) for n, p in enumerate(pads)])
@@ -133,15 +138,16 @@ def write_ibis(path, pads, columns, models, provenance):
         temperature = {c.name: CORNERS[c.corner].temp for c in columns}
         voltage = {c.name: c.iovdd for c in columns}
         zero = {c.name: 0.0 for c in columns}
-        writer.model(pad.name, pad.model_type, present,
-                     {c: model["ccomp"][c]["mean"] for c in present}, temperature, voltage,
+        written = present[pad.name]
+        writer.model(pad.name, pad.model_type, written,
+                     {c: model["ccomp"][c]["mean"] for c in written}, temperature, voltage,
                      [("[Pullup Reference]", voltage), ("[Pulldown Reference]", zero),
                       ("[POWER Clamp Reference]", voltage), ("[GND Clamp Reference]", zero)])
-        writer.iv("[Pulldown]", model["iv"]["pulldown"], present)
-        writer.iv("[Pullup]", model["iv"]["pullup"], present)
-        writer.iv("[GND Clamp]", model["iv"]["gnd_clamp"], present)
-        writer.iv("[POWER Clamp]", model["iv"]["power_clamp"], present)
-        for column in present:
+        writer.iv("[Pulldown]", model["iv"]["pulldown"], written)
+        writer.iv("[Pullup]", model["iv"]["pullup"], written)
+        writer.iv("[GND Clamp]", model["iv"]["gnd_clamp"], written)
+        writer.iv("[POWER Clamp]", model["iv"]["power_clamp"], written)
+        for column in written:
             share = model["esd"][column]
             writer.comment(
                 f"Chapter's diode-only subtraction, {column}: ESD diodes carry "
@@ -150,12 +156,53 @@ def write_ibis(path, pads, columns, models, provenance):
                 f"{share['power_clamp']['diode'] * 1e3:.3f} mA of {share['power_clamp']['clamp'] * 1e3:.3f} mA "
                 f"({share['power_clamp']['share']:.1%}) at {share['power_clamp']['volts']:.3f} V.")
         writer.add("")
-        writer.ramp(model["ramp"], present, method.R_FIXTURE)
+        writer.ramp(model["ramp"], written, method.R_FIXTURE)
         for edge, keyword in (("rising", "[Rising Waveform]"), ("falling", "[Falling Waveform]")):
             for fixture in method.FIXTURES:
                 level = {c.name: (0.0 if fixture == "iovss" else c.iovdd) for c in columns}
-                writer.waveform(keyword, model["vt"][edge, fixture], present, method.R_FIXTURE, level)
+                writer.waveform(keyword, model["vt"][edge, fixture], written, method.R_FIXTURE, level)
     path.write_text(writer.text())
+
+
+def write_gated_ibis(runner, out, pads, columns, models, provenance, netlists):
+    """Replay every pad and column, then write the signed file of what passed.
+
+    Every model is first written to the unsigned file and replayed from it on
+    the default unseen loads. A missed min or max column is NA in the signed
+    file, and a missed typ column leaves the model out. The unsigned file then
+    keeps only the models that missed anything, with their misses in [Notes].
+    """
+    unsigned = out / "ibis" / playback.UNSIGNED
+    write_ibis(unsigned, pads, columns, models, provenance)
+    ibis = read_ibis(unsigned)
+    candidates = [playback.column_model(ibis, pad.name, column.name, signed=False)
+                  for pad in pads for column in columns]
+    replays, _ = playback.replay(runner, candidates, PADS, playback.default_loads(), netlists)
+    missed = {(r.pad, r.column): r.misses() for r in replays if not r.passed}
+    for result in replays:
+        result.signed = (result.pad, result.column) not in missed and (result.pad, "typ") not in missed
+
+    loads = ", ".join(DEFAULT_LOADS)
+    signed = [p for p in pads if (p.name, "typ") not in missed]
+    present = {p.name: [c.name for c in columns if (p.name, c.name) not in missed] for p in signed}
+    if signed:
+        notes = [f"Every model and column written here was replayed against the transistor netlist "
+                 f"within the specification's bounds: delay into {loads}; I-V points off the sweep "
+                 f"lattice in every driver state; C_comp against a charge run."]
+        notes += [f"{p.name} column {c.name} is NA here because it missed replay; it stands in "
+                  f"{playback.UNSIGNED}." for p in signed for c in columns if c.name not in present[p.name]]
+        write_ibis(out / "ibis" / IBIS_FILE, signed, columns, models, provenance, present, notes)
+
+    failed = [p for p in pads if any((p.name, c.name) in missed for c in columns)]
+    if failed:
+        notes = [f"Models as extracted that missed replay against the transistor netlist, so "
+                 f"{IBIS_FILE} leaves them out (typ) or writes their column NA (min, max). "
+                 f"They are unsigned."]
+        notes += [f"{pad} {column}: {line}." for (pad, column), lines in missed.items() for line in lines]
+        write_ibis(unsigned, failed, columns, models, provenance, replay_notes=notes)
+    else:
+        unsigned.unlink()
+    return replays, missed
 
 
 # ------------------------------------------------------------------------------
@@ -362,7 +409,9 @@ def run(pad_text, corner_text, out, workers=2, options=DEFAULT_OPTIONS, command=
 
         models = ibis_models(results, pads, columns)
         (out / "ibis").mkdir()
-        write_ibis(out / "ibis" / IBIS_FILE, pads, columns, models, provenance)
+        before = runner.tally.run + runner.tally.cached
+        replays, ibis_missed = write_gated_ibis(runner, out, pads, columns, models, provenance, netlists)
+        replay_jobs = runner.tally.run + runner.tally.cached - before
 
         libraries, grids, missed, arc_jobs = extract_liberty(runner, kit, pads, corners, netlists, plan, results)
         (out / "liberty").mkdir()
@@ -378,15 +427,18 @@ def run(pad_text, corner_text, out, workers=2, options=DEFAULT_OPTIONS, command=
         tally = runner.tally
         manifest.update(finished=datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
                         wall_seconds=round(time.time() - started, 1),
-                        jobs={"ibis": count, "liberty": len(first) - count + arc_jobs},
+                        jobs={"ibis": count, "replay": replay_jobs, "liberty": len(first) - count + arc_jobs},
                         ran=tally.run, cached=tally.cached, ngspice_cpu_seconds=round(tally.cpu, 1),
                         cache=str(cache.folder),
-                        omitted=[{"format": "liberty", "item": f"{p}/{c}", "error": text}
-                                 for (p, c), text in missed.items()])
+                        omitted=[{"format": "ibis", "item": f"{p}/{c}", "error": "; ".join(lines)}
+                                 for (p, c), lines in ibis_missed.items()]
+                        + [{"format": "liberty", "item": f"{p}/{c}", "error": text}
+                           for (p, c), text in missed.items()])
         (out / MARKER).write_text(json.dumps(manifest, indent=1) + "\n")
-        report = write_report(out, final.name, pads, corners, columns, models, grids, missed, manifest)
+        report = write_report(out, final.name, pads, corners, columns, models, grids, missed, manifest,
+                              replays)
         replace_folder(out, final)
-        return report, missed
+        return report, manifest["omitted"]
     except BaseException:
         if out.exists():
             print(f"bidirpadwatch: the unfinished run is kept in {out}; {final} is unchanged",

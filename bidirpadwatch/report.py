@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from .liberty.characterize import QUANTITIES, TABLES
+from .playback import worst
 
 
 def _ma(value):
@@ -61,7 +62,35 @@ def resampling(pads, models):
     return lines
 
 
-def write_report(out, name, pads, corners, columns, models, grids, missed, manifest):
+def replay_section(replays):
+    lines = ["## Replay", "",
+             "Each pad and column replayed against its transistor netlist: the worst delay error at the "
+             "unseen loads (bound 5% or 2 ps), the worst I-V point off the sweep lattice (5% or 0.1 mA) "
+             "and the worst C_comp against a charge run (5% or 10 fF), each as a share of its bound. "
+             "A share over 100% is a miss.", "",
+             "| Pad | Column | Worst delay | Where | Worst I-V | Where | Worst C_comp | In the signed file |",
+             "|---|---|---|---|---|---|---|---|"]
+    for result in replays:
+        delay, iv, cap = (worst(result.delays), worst(result.iv), worst(result.capacitance))
+        if delay is None or delay.note:
+            delay_cells = "no delay | every load" if delay is None else f"no delay | {delay.load}, {delay.edge}"
+        else:
+            delay_cells = (f"{delay.percent:+.2f}% ({abs(delay.error) / delay.allowed:.0%}) "
+                           f"| {delay.load}, {delay.edge}")
+        lines.append(
+            f"| {result.pad} | {result.column} | {delay_cells} "
+            f"| {iv.error * 1e3:+.4f} mA ({abs(iv.error) / iv.allowed:.0%}) "
+            f"| {iv.volts:.4f} V, {iv.state} | {cap.error * 1e15:+.1f} fF ({abs(cap.error) / cap.allowed:.0%}) "
+            f"| {'yes' if result.signed else 'no'} |")
+    lines.append("")
+    for result in replays:
+        for line in result.misses():
+            lines.append(f"{result.pad} {result.column}: {line}.")
+    lines.append("")
+    return lines
+
+
+def write_report(out, name, pads, corners, columns, models, grids, missed, manifest, replays=()):
     lines = [f"# Run {name}", "",
              f"Made by `{manifest.get('command') or 'bidirpadwatch extract'}` with {manifest['ngspice']}, "
              f"options `{manifest['options']}`, {manifest['workers']} workers, "
@@ -89,6 +118,8 @@ def write_report(out, name, pads, corners, columns, models, grids, missed, manif
     lines.append("")
     lines += resampling(pads, models)
     lines += corner_spread(pads, columns, models)
+    if replays:
+        lines += replay_section(replays)
 
     lines += ["## Liberty", "",
               "Worst bilinear interpolation error at the cell centres of each table, as a share of "

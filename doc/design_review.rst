@@ -35,8 +35,9 @@ outside the project, are not repeated here.
      - ``tests/test_iv_method.py`` (each driver state adds up to its sweep,
        clamp current counted once, a zero clamp current is a named error).
        The ESD share of every extract run, in its report and in the IBIS
-       file. High-impedance playback and the clamp fault:
-       ``bidirpadwatch:unbuilt:playback``,
+       file. The replay of the stage-off state by every extract. The
+       high-impedance state and the clamp fault come with the three-state
+       pads: ``bidirpadwatch:pad:sg13g2_IOPadTriOut16mA``,
        ``bidirpadwatch:fault:clamp-subtracted-twice``.
    * - R2
      - sg13g2_IOPadOut16mA through a 1 ns line into sg13g2_IOPadIn. The
@@ -71,7 +72,9 @@ outside the project, are not repeated here.
      - high
      - Lines are lumped RLC ladders of 20 sections per nanosecond in both
        playback decks.
-     - Not built yet: ``bidirpadwatch:unbuilt:playback``.
+     - ``tests/test_loads.py`` (ladder sections and their L, C and R by hand),
+       and the two terminated lines of the default unseen set, replayed for
+       every pad and column by every extract.
    * - R6
      - sg13g2_IOPadOut4mA into an open 50 ohm, 1 ns line plateaus just above
        the measurement level, so a small current change moves the crossing by
@@ -79,15 +82,16 @@ outside the project, are not repeated here.
      - medium
      - Line loads are far-end terminated by default, and a load with a
        plateau within 10% of the measurement level is refused by name.
-     - Not built yet: ``bidirpadwatch:unbuilt:playback``.
+     - ``tests/test_playback.py`` (a staircase just inside and just past the
+       10%), and the terminated lines of the default unseen set.
    * - R7
      - Moving vdd with iovdd by 10% in the IBIS min column moves the fixture
        delays of sg13g2_IOPadOut16mA far more than the 5% supply step.
      - high
      - Each IBIS column carries its own vdd (1.14 V, 1.20 V, 1.26 V), stated
        in [Notes].
-     - ``tests/test_corners.py`` (column supplies). Min-column playback:
-       ``bidirpadwatch:unbuilt:playback``.
+     - ``tests/test_corners.py`` (column supplies), and the replay of every
+       min column by extract at its own vdd and iovdd.
    * - R8
      - C_comp of sg13g2_IOPadOut16mA averaged over driven states differs from
        a charge measurement in any one state by far more than 5%.
@@ -135,9 +139,10 @@ outside the project, are not repeated here.
        ``bidirpadwatch:ibis:PAD/COLUMN/present`` with the measured error,
        which the pending guard matches both ways. ``playback`` and ``diff``
        read the unsigned file too.
-     - The guard: ``tests/test_pending.py`` (presence rows and omissions both
-       ways, in both formats). The gate itself is not built yet:
-       ``bidirpadwatch:unbuilt:playback``.
+     - ``tests/test_pending.py`` (presence rows and omissions both ways, in
+       both formats), ``tests/test_extract.py`` (exit 1 naming the part), and
+       CI's extract, whose omissions of sg13g2_IOPadOut16mA typ and max stand
+       in ``signoff/pending``.
    * - R13
      - The replay gate would swallow the planted playback faults, because a
        missed column is written NA and the command exits 0.
@@ -145,7 +150,8 @@ outside the project, are not repeated here.
      - Each playback fault's command is the gated extract of
        sg13g2_IOPadOut4mA into a scratch folder, and ``says`` is the miss
        line of the named bound.
-     - Not built yet: the fault rows of ``signoff/pending``.
+     - The [[fault]] entries of section 3, each caught on the gated extract
+       of sg13g2_IOPadOut4mA, which passes on a clean copy.
    * - R14
      - A fault build that rewrites part of ``build/ci`` leaves cells out of
        the library, so ``signoff`` counts the missing cells as a catch.
@@ -159,15 +165,17 @@ outside the project, are not repeated here.
        ``signoff``'s [[rebuilt]] check on the cell lists.
      - high
      - The committed baseline holds exactly the CI sample.
-     - ``lib/`` holds the CI sample today. The run folder ``baseline/`` is
-       not built yet: ``bidirpadwatch:unbuilt:diff``.
+     - ``lib/`` holds exactly the CI sample today. The run folder
+       ``baseline/`` is not built yet: ``bidirpadwatch:unbuilt:diff``.
    * - R16
      - Row midpoints that fall on the sweep lattice have been fitted by row
        placement, so an off-grid check there cannot fail.
      - medium
      - I-V points are checked on a sweep shifted by half a lattice step and a
-       third of the way into each interval.
-     - Not built yet: ``bidirpadwatch:unbuilt:playback``.
+       third of the way into each interval, moved half a step where a third
+       falls on the lattice. A checked voltage on the lattice fails.
+     - ``tests/test_playback.py`` (no checked voltage on the lattice, one point
+       in each interval including the last, a lattice voltage refused).
    * - S1
      - The whole-path check stopped both runs at one extracted receiver
        threshold, so a wrong threshold (1.65 V, or typ in the min column)
@@ -308,3 +316,48 @@ and fixed at their cause.
      - low
      - A progress bar on a terminal, and none in a log.
      - ``tests/test_jobs.py``.
+
+3 Planted faults
+================
+
+Each fault below is a patch under ``tests/faults/`` that ``signoff`` applies
+to a copy of the project, and each is a [[fault]] entry of
+``signoff/padlib.toml``. The table gives the bound that caught each and by how
+much, from the full ``signoff run`` of the working tree after commit 6cad58d,
+whose command logs are kept in ``build/signoff/padlib/faults/``. The first
+three and the two faults drawn at random run the gated extract of
+sg13g2_IOPadOut4mA. The NMOS fault replays the clean models of ``build/ci``
+against the changed netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - Fault
+     - Bound
+     - Worst miss
+   * - Pullup and pulldown tables exchanged
+     - I-V off grid
+     - +4.438 mA against a bound of 0.1 mA, 2.2 times the current, max
+       column, pullup state, every column
+   * - Currents written in mA as A
+     - I-V off grid
+     - About 1000 times the current in every column
+   * - Min and max columns swapped
+     - I-V off grid, delay
+     - +126% of the current in the min column, whose driver edge no longer
+       follows the input; +231% delay into the terminated 1 ns line in the
+       max column
+   * - Inverted sense on a Liberty arc
+     - ``signoff`` liberty check
+     - The sense item of sg13g2_IOPadOut4mA at each corner
+   * - One output NMOS length doubled
+     - Delay, I-V off grid
+     - -20.8% delay into 15 pF (min), +32.6% pulldown current (min)
+   * - One [POWER Clamp] row's sign flipped (drawn at random)
+     - I-V off grid
+     - -200% of the current at 6.76 V in the off state, typ
+   * - One V-T table stretched by 5% in time (drawn at random)
+     - Delay
+     - +7.3% into 200 ohm to 1.2 V, rising edge, every column, 1.46 times the
+       bound

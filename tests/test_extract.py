@@ -151,15 +151,19 @@ def test_kinked_pad_is_left_out_with_its_error(tmp_path):
 # Exit status and the run folder
 # ------------------------------------------------------------------------------
 
-def test_omission_exits_1_naming_pad_corner_and_error(monkeypatch, capsys, tmp_path):
-    text = "cell_rise misses by 41.0 ps between grid points"
-    monkeypatch.setattr(extract, "run", lambda *a, **k: ("report", {(PAD.name, "slow"): text}))
+@pytest.mark.parametrize("form, item, text", [
+    ("liberty", f"{PAD.name}/slow", "cell_rise misses by 41.0 ps between grid points"),
+    ("ibis", f"{PAD.name}/max", "delay misses by -7.1% (-38.4 ps) into 300ohm, falling edge"),
+])
+def test_omission_exits_1_naming_pad_corner_and_error(monkeypatch, capsys, tmp_path, form, item, text):
+    omitted = [{"format": form, "item": item, "error": text}]
+    monkeypatch.setattr(extract, "run", lambda *a, **k: ("report", omitted))
     assert main(["extract", "--pad", PAD.name, "--out", str(tmp_path / "r")]) == 1
-    assert f"omitted from the library: {PAD.name} at slow: {text}" in capsys.readouterr().out
+    assert f"omitted from the {form} file: {item}: {text}" in capsys.readouterr().out
 
 
 def test_clean_run_exits_0(monkeypatch, capsys, tmp_path):
-    monkeypatch.setattr(extract, "run", lambda *a, **k: ("report", {}))
+    monkeypatch.setattr(extract, "run", lambda *a, **k: ("report", []))
     assert main(["extract", "--pad", PAD.name, "--out", str(tmp_path / "r")]) == 0
 
 

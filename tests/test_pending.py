@@ -34,8 +34,15 @@ def _status(tmp_path, text, omitted=()):
     return pending.main([str(_list(tmp_path, text)), str(_run(tmp_path, list(omitted)))])
 
 
-def test_project_list_passes_against_a_clean_run(tmp_path, capsys):
-    assert pending.main([str(ROOT / "signoff" / "pending"), str(_run(tmp_path, []))]) == 0
+def test_project_list_passes_against_its_own_omissions(tmp_path, capsys):
+    # the run leaves out exactly the parts the list's presence rows name
+    omitted = []
+    for _, key, reason in pending.read_rows(ROOT / "signoff" / "pending"):
+        match = pending.PRESENCE_KEY.match(key)
+        if match:
+            form = "liberty" if key.startswith("padlib:") else "ibis"
+            omitted.append({"format": form, "item": match.group("item"), "error": reason})
+    assert pending.main([str(ROOT / "signoff" / "pending"), str(_run(tmp_path, omitted))]) == 0
     assert "pending list: PASS" in capsys.readouterr().out
 
 

@@ -76,6 +76,8 @@ request or a missing input, and nothing is written.
 | `bidirpadwatch check FILE.ibs` | Keyword, table-structure and version-limit rules, [Ramp] against the written waveforms, and two checks of the IBIS Quality Specification |
 | `bidirpadwatch peer FILE.ibs` | Every table cell read again by the peer parser and compared with the project's reader |
 | `bidirpadwatch capcheck DIR` | c2p capacitance read back from each library against a fresh charge run, within 5% or 10 fF |
+| `bidirpadwatch playback DIR --pad PAD [--load SPEC]... [--column typ,min,max] [--netlists NETDIR]` | The IBIS driver of the written file replayed against the transistor netlist (section 4), with a plot per column and load in `DIR/replay/plots/`; status 1 on a miss |
+| `bidirpadwatch netlists --pad PAD[,PAD] --out NETDIR` | The flat pad netlists that extract simulates, and nothing else |
 
 `extract` runs two ngspice workers by default (`--jobs N`) and shows a
 progress bar when its error output is a terminal. The corner `typ` is required
@@ -85,11 +87,17 @@ folder beside it (`.NAME.*.partial`) and replaces the old run only when it has
 finished. A failed run leaves the old folder as it was and keeps the partial
 folder, whose path it prints, for the deck and log of the failed job.
 
-A pad whose Liberty tables miss the interpolation bound between grid points
-after refinement is left out of that corner's library. `extract` then writes
-everything else, names the pad, corner and worst error, lists the omission in
-the manifest and exits 1. CI accepts that status only when the omission stands
-in `signoff/pending` as a presence row.
+Every IBIS model that `extract` signs has been replayed (section 4). A pad and
+column that misses a bound is written NA in a min or max column, and a pad
+whose typ column misses is left out of `ibis/bidirpadwatch.ibs`. Models that
+missed anything go whole to `ibis/failed_replay.ibs`, with their misses in its
+[Notes]. That file is unsigned, and `playback` labels its models so. A pad
+whose Liberty tables miss the interpolation bound between grid points after
+refinement is left out of that corner's library. In either case `extract`
+writes everything else, names the pad, column or corner and the worst error,
+lists the omission in the manifest and exits 1. CI accepts that status only
+when every omission stands in `signoff/pending` as a presence row, and every
+presence row matches an omission.
 
 With `--executor dask:ADDRESS` the same jobs go to a Dask distributed cluster
 whose workers share the file system. An address that cannot be reached stops
@@ -104,7 +112,53 @@ With `--pending signoff/pending`, as CI runs it, the command passes only when
 every disagreement has a row of exactly its key and every such row matches a
 disagreement.
 
-## 4 Liberty figures
+## 4 Replay
+
+`playback` reads the written IBIS file through the project's reader and
+builds the usual four-table driver in ngspice. Each I-V table is a B-source
+with `pwl()` of the pad voltage, held flat beyond its ends. Pullup and
+pulldown are scaled by Ku(t) and Kd(t), which are solved point by point from
+the two 50 ohm fixture waveforms of each edge with C_comp in the current
+balance, and C_comp sits from pad to iovss. Each IBIS column is replayed at its
+own corner and supplies, and the driver and the transistor netlist see the
+same deck and load. The comparisons and their bounds are listed below.
+
+| Comparison | Bound | Where |
+|---|---|---|
+| Delay from the core input's 50% crossing to the pad's 50% crossing of its own swing | 5% or 2 ps, whichever is larger | Both edges at each load |
+| Pad current off the sweep lattice | 5% or 0.1 mA, whichever is larger | A DC sweep on the 5 mV lattice shifted by half a step, and a point a third of the way into each row interval, in the pullup, pulldown and output-stage-off states |
+| C_comp against a charge run | 5% or 10 fF, whichever is larger | A 20 ns ramp of 10% of iovdd around 30% and 70% of iovdd, driver off |
+
+A checked I-V voltage that falls on the sweep lattice is an error, because
+row placement has fitted every lattice sample. The charge run ramps slowly
+because part of the pad's capacitance sits behind internal resistance, while
+C_comp is the 10 MHz value.
+
+A load is a comma-separated list of elements at the pad, all in parallel.
+
+| Element | Meaning |
+|---|---|
+| `75ohm`, `75ohm@iovdd`, `200ohm@1.2V` | Resistor to iovss, to iovdd or to a source of the given voltage |
+| `5pF` | Capacitor to iovss |
+| `25ohm+10pF` | Series resistor into a capacitor to iovss |
+| `line:50ohm,1ns,5ohm` | Open line of impedance, delay and total series loss |
+| `line:50ohm,1ns,5ohm@50ohm`, `...@50ohm@iovdd` | The same line terminated at its far end to iovss or to a reference |
+
+Lines are lumped RLC ladders of 20 sections per nanosecond, because ngspice's
+own line elements stop these decks. A load whose transistor waveform is flat
+within 10% of the measurement level (measured from the start level) is
+refused with a named error and status 2, because its delay is not defined
+there. Without `--load` the default unseen set is used: `5pF`, `15pF`,
+`75ohm`, `75ohm@iovdd`, `75ohm,5pF`, `200ohm@1.2V`, `300ohm`, `100ohm@iovdd`,
+`25ohm+10pF`, `line:50ohm,1ns,0ohm@50ohm` and
+`line:60ohm,2ns,10ohm@60ohm@iovdd`.
+
+`--netlists NETDIR` replays the run's models against netlists from elsewhere,
+which is how a stale model is caught after the circuit changed. Without it
+the work goes into the run folder's own layout, so the decks equal those of
+the extract gate and come from the cache.
+
+## 5 Liberty figures
 
 Each pad pin's max_capacitance is the load at which the worse of
 rise_transition and fall_transition at the fastest input slew reaches the
@@ -124,7 +178,7 @@ The vdd figure is the power of the vdd source plus that of the c2p and c2p_en
 sources, because those pins are driven from the core vdd rail in the chip. The
 group without a `when` condition holds the mean of the states.
 
-## 5 Result cache
+## 6 Result cache
 
 Each ngspice job is looked up in a cache before it runs. The key is a SHA-256
 over the items below, so a job runs again exactly when one of them changes.
@@ -149,7 +203,7 @@ project for each run, so every landing simulates afresh.
 then warm, and prints both wall times, the jobs run, the ngspice CPU seconds
 and the pool efficiency.
 
-## 6 Run folder
+## 7 Run folder
 
 A run folder holds the following files.
 
@@ -158,11 +212,13 @@ A run folder holds the following files.
 | `manifest.json` | Pads, corners, simulator options, ngspice version, the hash of every kit file read and of every generated netlist, jobs run and taken from the cache, and every part left out of the written files with its error |
 | `netlists/` | Generated pad netlists, each with a header naming its changes to the kit's circuit |
 | `jobs/` | One folder per ngspice run with its deck, `.spiceinit` copy, log and outputs |
-| `ibis/bidirpadwatch.ibs` | IBIS 5.1 file, one [Model] per pad, columns in typ, min, max order |
+| `ibis/bidirpadwatch.ibs` | The signed IBIS 5.1 file, one [Model] per pad that passed replay, columns in typ, min, max order |
+| `ibis/failed_replay.ibs` | Unsigned models that missed replay, with their misses in [Notes], when there are any |
+| `replay/` | Behavioural driver netlists of the replay, and the plots of `playback` |
 | `liberty/bidirpadwatch_*.lib` | One library per corner with header attributes copied from the kit's sg13g2_io library |
-| `report.md` | Currents, ramps, C_comp, ESD share, V-T resampling tolerance, corner spread against typ and grid interpolation error |
+| `report.md` | Currents, ramps, C_comp, ESD share, V-T resampling tolerance, corner spread against typ, the worst replay error of each bound per pad and column, and grid interpolation error |
 
-## 7 Conditions
+## 8 Conditions
 
 Liberty corners follow the kit's sg13g2_io libraries. The IBIS min and max
 columns take the typical supplies less and plus 5%, as the table below shows.
@@ -173,7 +229,7 @@ columns take the typical supplies less and plus 5%, as the table below shows.
 | slow | mos_ss, res_wcs, cap_wcs | 125 C | 1.08 V, 3.00 V | min | 1.140 V, 3.135 V |
 | fast | mos_ff, res_bcs, cap_bcs | -40 C | 1.32 V, 3.60 V | max | 1.260 V, 3.465 V |
 
-## 8 Layout
+## 9 Layout
 
 The repository is laid out as follows.
 
