@@ -167,6 +167,17 @@ outside the project, are not repeated here.
      - The committed baseline holds exactly the CI sample.
      - ``lib/`` holds exactly the CI sample today. The run folder
        ``baseline/`` is not built yet: ``bidirpadwatch:unbuilt:diff``.
+   * - R12a
+     - Known limit of the two-waveform model: the falling edge of
+       sg13g2_IOPadOut16mA is fast into light resistive loads (-5.41% into
+       300 ohm at typ, -7.09% at max, CI run of commit 078ebca).
+     - high
+     - None within the specification. The turn-off of the output PMOS moves
+       by 211 ps with the load, and both remedies tried fail. The typ and max
+       columns stay out of the signed file under R12.
+     - The study "Falling edge of sg13g2_IOPadOut16mA under replay" in
+       ``doc/``, reproduced by ``bench/falling_edge_study.py``, and the two
+       presence rows of ``signoff/pending``.
    * - R16
      - Row midpoints that fall on the sweep lattice have been fitted by row
        placement, so an off-grid check there cannot fail.
@@ -323,8 +334,8 @@ and fixed at their cause.
 Each fault below is a patch under ``tests/faults/`` that ``signoff`` applies
 to a copy of the project, and each is a [[fault]] entry of
 ``signoff/padlib.toml``. The table gives the bound that caught each and by how
-much, from the full ``signoff run`` of the working tree after commit 6cad58d,
-whose command logs are kept in ``build/signoff/padlib/faults/``. The first
+much, from ``signoff run`` in the CI run of commit 078ebca on a clean clone
+(command logs in ``build/signoff/padlib/faults/``). The first
 three and the two faults drawn at random run the gated extract of
 sg13g2_IOPadOut4mA. The NMOS fault replays the clean models of ``build/ci``
 against the changed netlists.

@@ -1,0 +1,87 @@
+# ==============================================================================
+# test_playback_cli.py   refused playback requests through the command line
+# ==============================================================================
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bidirpadwatch import extract
+from bidirpadwatch.cli import main
+
+CASES = Path(__file__).parent / "cases"
+PAD = "sg13g2_IOPadOut16mA"
+
+
+def accepted():
+    raise AssertionError("the request was accepted and would have started ngspice")
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    """A run folder whose signed file holds one model, with its netlists."""
+    monkeypatch.setattr(extract, "ngspice_version", accepted)
+    folder = tmp_path / "run"
+    (folder / "ibis").mkdir(parents=True)
+    (folder / "netlists").mkdir()
+    (folder / "manifest.json").write_text(json.dumps({"pads": [PAD], "omitted": []}))
+    shutil.copy(CASES / "ibis" / "clean.ibs", folder / "ibis" / "bidirpadwatch.ibs")
+    for name in (f"{PAD}.sp", f"{PAD}.stage_off.sp"):
+        (folder / "netlists" / name).write_text(f"* {name}\n")
+    return folder
+
+
+def tree(folder):
+    return sorted(str(p.relative_to(folder)) for p in folder.rglob("*"))
+
+
+def refuse(run, capsys, *arguments):
+    before = tree(run)
+    status = main(["playback", str(run), *arguments])
+    captured = capsys.readouterr()
+    assert status == 2
+    assert tree(run) == before
+    assert captured.err.startswith("playback: error: ")
+    return captured.err
+
+
+def test_no_ibis_file(run, capsys):
+    (run / "ibis" / "bidirpadwatch.ibs").unlink()
+    assert "no IBIS file" in refuse(run, capsys, "--pad", PAD)
+
+
+def test_not_a_run_folder(run, capsys):
+    (run / "manifest.json").unlink()
+    assert "is not a run folder" in refuse(run, capsys, "--pad", PAD)
+
+
+def test_pad_not_in_the_file(run, capsys):
+    assert "no [Model] sg13g2_IOPadOut4mA" in refuse(run, capsys, "--pad", "sg13g2_IOPadOut4mA")
+
+
+def test_unknown_pad(run, capsys):
+    assert "unknown pad nokit_pad" in refuse(run, capsys, "--pad", "nokit_pad")
+
+
+@pytest.mark.parametrize("column", ["tt", "typ,slow", ","])
+def test_unknown_column(run, capsys, column):
+    message = refuse(run, capsys, "--pad", PAD, "--column", column)
+    assert "column" in message
+
+
+@pytest.mark.parametrize("load", ["75ohms", "5pF,,75ohm", "line:50ohm,1ns", "75ohm@", "line:5ohm,1ns,0ohm"])
+def test_load_that_cannot_be_parsed(run, capsys, load):
+    assert f"load {load!r}" in refuse(run, capsys, "--pad", PAD, "--load", "75ohm", "--load", load)
+
+
+def test_netlist_missing(run, capsys):
+    (run / "netlists" / f"{PAD}.stage_off.sp").unlink()
+    assert "netlist missing" in refuse(run, capsys, "--pad", PAD)
+
+
+def test_garbled_ibis_table(run, capsys):
+    path = run / "ibis" / "bidirpadwatch.ibs"
+    path.write_text(path.read_text().replace("[Pulldown]", "[Pulldown]\n-3.3 x1 2 3", 1))
+    assert "not a number" in refuse(run, capsys, "--pad", PAD)

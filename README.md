@@ -238,8 +238,8 @@ The repository is laid out as follows.
 | `bidirpadwatch/` | The package, with SPICE deck templates in `decks/` |
 | `lib/` | Committed Liberty libraries, each saying which run made it |
 | `synth/` | Small pad-ring design and the Yosys script that maps it with a written library |
-| `bench/` | Cache benchmark, not run in CI |
+| `bench/` | Cache benchmark and the falling-edge study's script, neither run in CI |
 | `signoff/` | `padlib.toml`, the locked `padlib.limits.toml` and `pending` |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | Own test inputs, files taken from elsewhere, and the planted-fault patches of `signoff/padlib.toml` |
 | `.ci/` | `run`, the CI script, and `sample.sh`, which extracts the CI sample for CI and for every fault build |
-| `doc/` | Design review |
+| `doc/` | Design review, and the study of the falling edge of sg13g2_IOPadOut16mA under replay |
