@@ -4,19 +4,24 @@
 
 import argparse
 import importlib
+import re
 import shlex
 import sys
 
 from . import __version__
 from .errors import InputError, MeasureError, SimulationError
-from .jobs import DEFAULT_WORKERS
+from .jobs import DEFAULT_OPTIONS, DEFAULT_WORKERS
 
 
 def _extract(args, argv):
     from . import extract
     if args.jobs < 1:
         raise InputError("--jobs must be at least 1")
-    report, missed = extract.run(args.pad, args.corners, args.out, workers=args.jobs,
+    if not re.fullmatch(r"\s*[A-Za-z_][\w.]*(\s*=\s*[\w.+-]+)?(\s+[A-Za-z_][\w.]*(\s*=\s*[\w.+-]+)?)*\s*",
+                        args.options):
+        raise InputError(f"--options {args.options!r} is not a list of ngspice options such as "
+                         f"'{DEFAULT_OPTIONS}'")
+    report, missed = extract.run(args.pad, args.corners, args.out, workers=args.jobs, options=args.options,
                                  command="bidirpadwatch " + shlex.join(argv), executor=args.executor,
                                  progress=sys.stderr.isatty())
     print(report)
@@ -47,6 +52,7 @@ CHECKS = {
     "peer": ("bidirpadwatch.ibis.peer", "IBIS tables read by a peer parser, point by point"),
     "capcheck": ("bidirpadwatch.capcheck", "written c2p capacitance against a charge run"),
     "playback": ("bidirpadwatch.playback", "IBIS driver replayed against the transistor netlist"),
+    "diff": ("bidirpadwatch.diff", "every table drift between two run folders"),
 }
 
 
@@ -67,6 +73,8 @@ def main(argv=None):
     extract.add_argument("--out", required=True, help="run folder")
     extract.add_argument("--jobs", type=int, default=DEFAULT_WORKERS, help="ngspice workers")
     extract.add_argument("--executor", help="dask:ADDRESS to run the jobs on a Dask cluster")
+    extract.add_argument("--options", default=DEFAULT_OPTIONS,
+                         help=f"ngspice .options line (default '{DEFAULT_OPTIONS}')")
     extract.set_defaults(handler=_extract)
 
     netlists = commands.add_parser("netlists", help="write the flat pad netlists that extract simulates")

@@ -165,8 +165,10 @@ outside the project, are not repeated here.
        ``signoff``'s [[rebuilt]] check on the cell lists.
      - high
      - The committed baseline holds exactly the CI sample.
-     - ``lib/`` holds exactly the CI sample today. The run folder
-       ``baseline/`` is not built yet: ``bidirpadwatch:unbuilt:diff``.
+     - ``baseline/``, the committed run folder of exactly the CI sample,
+       which ``signoff``'s [[rebuilt]] entry and CI's ``diff baseline
+       build/ci`` compare with every build. ``tests/test_diff.py`` (each kind
+       of drift, both orders, bad input).
    * - R12a
      - Known limit of the two-waveform model: the falling edge of
        sg13g2_IOPadOut16mA is fast into light resistive loads (-5.41% into

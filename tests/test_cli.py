@@ -176,3 +176,13 @@ def test_out_is_a_file(bench, capsys):
     out.write_text("kept\n")
     assert "is not a run folder" in refuse(bench, capsys, "--pad", BUILT[0], "--corners", "typ", out=out)
     assert out.read_text() == "kept\n"
+
+
+# ------------------------------------------------------------------------------
+# Simulator options
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("options", ["", "  ", "reltol=1e-3;x", "reltol=1e-3\n.end", "=1e-3", "reltol=$x"])
+def test_garbled_options(bench, capsys, options):
+    message = refuse(bench, capsys, "--pad", BUILT[0], "--corners", "typ", "--options", options)
+    assert "is not a list of ngspice options" in message

@@ -25,7 +25,7 @@ def _map(pad_lib, tmp_path):
 
 
 def test_committed_library_maps(tmp_path):
-    done = _map(ROOT / "lib" / "bidirpadwatch_typ_1p2V_3p3V_25C.lib", tmp_path)
+    done = _map(ROOT / "baseline" / "liberty" / "bidirpadwatch_typ_1p2V_3p3V_25C.lib", tmp_path)
     assert done.returncode == 0, done.stdout
     log = (tmp_path / "yosys.log").read_text()
     assert "sg13g2_IOPadOut16mA" in log and "sg13g2_dfrbpq_1" in log

@@ -78,8 +78,10 @@ request or a missing input, and nothing is written.
 | `bidirpadwatch capcheck DIR` | c2p capacitance read back from each library against a fresh charge run, within 5% or 10 fF |
 | `bidirpadwatch playback DIR --pad PAD [--load SPEC]... [--column typ,min,max] [--netlists NETDIR]` | The IBIS driver of the written file replayed against the transistor netlist (section 4), with a plot per column and load in `DIR/replay/plots/`; status 1 on a miss |
 | `bidirpadwatch netlists --pad PAD[,PAD] --out NETDIR` | The flat pad netlists that extract simulates, and nothing else |
+| `bidirpadwatch diff DIR_A DIR_B` | Every input that moved and every table drift beyond tolerance between two run folders (section 5); status 1 on a drift |
 
-`extract` runs two ngspice workers by default (`--jobs N`) and shows a
+`extract` takes the simulator options as `--options` (default
+`method=gear reltol=1e-4`), and runs two ngspice workers by default (`--jobs N`). It shows a
 progress bar when its error output is a terminal. The corner `typ` is required
 because it gives the IBIS typ column. An `--out` folder that exists must be a
 run folder, recognised by its `manifest.json`. The run is written into a new
@@ -158,7 +160,44 @@ which is how a stale model is caught after the circuit changed. Without it
 the work goes into the run folder's own layout, so the decks equal those of
 the extract gate and come from the cache.
 
-## 5 Liberty figures
+## 5 Drift between runs
+
+`diff` reads two run folders through the project's IBIS reader and Liberty
+parser. It prints first what moved in the inputs (kit files and generated
+netlists by hash, simulator options, ngspice version, pads and corners), then
+one line per drift with pad, IBIS column or Liberty corner, table and point,
+both values, the difference and the tolerance, and last a count per pad and
+table. Tables on different row grids are compared at the union of both grids
+by linear interpolation (bilinear for Liberty), so a row that moved is not a
+drift by itself. A table, column, pad, arc, library or `when` state present in
+one run and missing in the other is a drift, and so is a model that moved
+between the signed and the unsigned file. The tolerances are listed below.
+
+| Table | Tolerance |
+|---|---|
+| I-V tables | 5% or 0.1 mA, whichever is larger |
+| C_comp, pin capacitance and max_capacitance | 5% or 10 fF, whichever is larger |
+| [Ramp] | 2% of dV/dt |
+| V-T tables | 2 ps at the 20%, 50% and 80% crossings of the waveform's own swing, and the first and last levels within 5% or 0.1 mA of the fixture current |
+| Liberty delay and slew | 1% or 0.5 ps, whichever is larger |
+| Leakage | 10% |
+
+`baseline/` is the committed run folder of the CI sample (manifest, `ibis/`
+and `liberty/`, no jobs or netlists), and CI runs `diff baseline build/ci` and
+fails on a drift. A landing that moves the models on purpose renews it from
+the CI sample and puts the output of `diff` in its commit message:
+
+```sh
+bash .ci/sample.sh && bidirpadwatch diff baseline build/ci
+rm -r baseline/ibis baseline/liberty && mkdir -p baseline
+cp -r build/ci/manifest.json build/ci/ibis build/ci/liberty baseline/
+```
+
+Pads outside the CI sample are not committed. A full run of every built pad
+is `bidirpadwatch extract --pad sg13g2_IOPadOut4mA,sg13g2_IOPadOut16mA
+--corners typ,slow,fast --out runs/full`.
+
+## 6 Liberty figures
 
 Each pad pin's max_capacitance is the load at which the worse of
 rise_transition and fall_transition at the fastest input slew reaches the
@@ -178,7 +217,7 @@ The vdd figure is the power of the vdd source plus that of the c2p and c2p_en
 sources, because those pins are driven from the core vdd rail in the chip. The
 group without a `when` condition holds the mean of the states.
 
-## 6 Result cache
+## 7 Result cache
 
 Each ngspice job is looked up in a cache before it runs. The key is a SHA-256
 over the items below, so a job runs again exactly when one of them changes.
@@ -203,7 +242,7 @@ project for each run, so every landing simulates afresh.
 then warm, and prints both wall times, the jobs run, the ngspice CPU seconds
 and the pool efficiency.
 
-## 7 Run folder
+## 8 Run folder
 
 A run folder holds the following files.
 
@@ -218,7 +257,7 @@ A run folder holds the following files.
 | `liberty/bidirpadwatch_*.lib` | One library per corner with header attributes copied from the kit's sg13g2_io library |
 | `report.md` | Currents, ramps, C_comp, ESD share, V-T resampling tolerance, corner spread against typ, the worst replay error of each bound per pad and column, and grid interpolation error |
 
-## 8 Conditions
+## 9 Conditions
 
 Liberty corners follow the kit's sg13g2_io libraries. The IBIS min and max
 columns take the typical supplies less and plus 5%, as the table below shows.
@@ -229,14 +268,14 @@ columns take the typical supplies less and plus 5%, as the table below shows.
 | slow | mos_ss, res_wcs, cap_wcs | 125 C | 1.08 V, 3.00 V | min | 1.140 V, 3.135 V |
 | fast | mos_ff, res_bcs, cap_bcs | -40 C | 1.32 V, 3.60 V | max | 1.260 V, 3.465 V |
 
-## 9 Layout
+## 10 Layout
 
 The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
 | `bidirpadwatch/` | The package, with SPICE deck templates in `decks/` |
-| `lib/` | Committed Liberty libraries, each saying which run made it |
+| `baseline/` | The committed run folder of the CI sample: manifest, IBIS files and Liberty libraries, each saying which run made it |
 | `synth/` | Small pad-ring design and the Yosys script that maps it with a written library |
 | `bench/` | Cache benchmark and the falling-edge study's script, neither run in CI |
 | `signoff/` | `padlib.toml`, the locked `padlib.limits.toml` and `pending` |
