@@ -33,11 +33,8 @@ def _extract(args, argv):
 def _netlists(args, argv):
     from . import netlist
     from .kit import Kit
-    from .pads import BUILT, PADS
-    pads = [p for p in args.pad.split(",") if p]
-    for pad in pads:
-        if pad not in PADS:
-            raise InputError(f"unknown pad {pad}; known pads: {', '.join(BUILT)}")
+    from .pads import check_pad
+    pads = [check_pad(p) for p in args.pad.split(",") if p]
     if not pads:
         raise InputError("no pad given")
     for path in sorted(netlist.build(Kit(), pads, args.out).values()):

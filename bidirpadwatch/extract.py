@@ -25,7 +25,7 @@ from .liberty import characterize as lib
 from .loads import DEFAULT as DEFAULT_LOADS
 from .liberty.header import read_header
 from .liberty.write import library_text
-from .pads import BUILT, PADS
+from .pads import BUILT, PADS, check_pad
 from .report import write_report
 
 MARKER = "manifest.json"
@@ -45,8 +45,7 @@ def parse_request(pad_text, corner_text, out):
     """Check the whole request before anything is written."""
     pads = [p for p in pad_text.split(",") if p]
     for pad in pads:
-        if pad not in PADS:
-            raise InputError(f"unknown pad {pad}; known pads: {', '.join(BUILT)}")
+        check_pad(pad)
         if pad not in BUILT:
             raise InputError(f"pad {pad} is not built yet; extract supports: {', '.join(BUILT)}")
     if not pads:

@@ -35,3 +35,11 @@ PADS = {
 
 # Pads that extract builds today; the rest stand on signoff/pending
 BUILT = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA")
+
+
+def check_pad(name):
+    """The name of a known pad, or an input error that lists the built ones."""
+    from .errors import InputError
+    if name not in PADS:
+        raise InputError(f"unknown pad {name}; known pads: {', '.join(BUILT)}")
+    return name

@@ -321,8 +321,26 @@ def tran_job(model, pad, load, netlist, kind, stretch=1):
 # Delay at a load
 # ------------------------------------------------------------------------------
 
+class Bounded:
+    """A model figure against its transistor figure, within a share or a floor, whichever is larger."""
+    percent_bound = 0.0
+    floor = 0.0
+
+    @property
+    def error(self):
+        return self.model - self.transistor
+
+    @property
+    def allowed(self):
+        return max(self.percent_bound / 100 * abs(self.transistor), self.floor)
+
+    @property
+    def passed(self):
+        return abs(self.error) <= self.allowed
+
+
 @dataclass
-class Delay:
+class Delay(Bounded):
     pad: str
     column: str
     load: str
@@ -331,18 +349,8 @@ class Delay:
     model: float
     signed: bool = True
     note: str = ""                  # why the model's edge has no delay; its error is then infinite
-
-    @property
-    def error(self):
-        return self.model - self.transistor
-
-    @property
-    def allowed(self):
-        return max(DELAY_PCT / 100 * abs(self.transistor), DELAY_S)
-
-    @property
-    def passed(self):
-        return abs(self.error) <= self.allowed
+    percent_bound = DELAY_PCT
+    floor = DELAY_S
 
     @property
     def percent(self):
@@ -456,7 +464,7 @@ def iv_job(model, pad, state, netlist, kind, shifted, thirds):
 
 
 @dataclass
-class IvPoint:
+class IvPoint(Bounded):
     pad: str
     column: str
     state: str
@@ -464,18 +472,8 @@ class IvPoint:
     transistor: float
     model: float
     signed: bool = True
-
-    @property
-    def error(self):
-        return self.model - self.transistor
-
-    @property
-    def allowed(self):
-        return max(IV_PCT / 100 * abs(self.transistor), IV_A)
-
-    @property
-    def passed(self):
-        return abs(self.error) <= self.allowed
+    percent_bound = IV_PCT
+    floor = IV_A
 
 
 def iv_points(model, state, pad_result, ibis_result):
@@ -514,25 +512,15 @@ def cap_job(model, pad, netlist, share):
 
 
 @dataclass
-class Capacitance:
+class Capacitance(Bounded):
     pad: str
     column: str
     bias: float
     transistor: float
     model: float
     signed: bool = True
-
-    @property
-    def error(self):
-        return self.model - self.transistor
-
-    @property
-    def allowed(self):
-        return max(CAP_PCT / 100 * abs(self.transistor), CAP_F)
-
-    @property
-    def passed(self):
-        return abs(self.error) <= self.allowed
+    percent_bound = CAP_PCT
+    floor = CAP_F
 
 
 def charge_capacitance(measures, span):
@@ -890,7 +878,7 @@ def main(argv):
     from .extract import MARKER, ngspice_version
     from .jobs import Runner
     from .kit import Kit
-    from .pads import BUILT, PADS
+    from .pads import PADS, check_pad
 
     parser = argparse.ArgumentParser(prog="bidirpadwatch playback")
     parser.add_argument("run", help="run folder")
@@ -907,8 +895,7 @@ def main(argv):
         if not (run / MARKER).is_file():
             raise InputError(f"{run} is not a run folder (no {MARKER})")
         json.loads((run / MARKER).read_text())
-        if args.pad not in PADS:
-            raise InputError(f"unknown pad {args.pad}; known pads: {', '.join(BUILT)}")
+        check_pad(args.pad)
         columns = [c for c in args.column.split(",") if c]
         for column in columns:
             if column not in COLUMN_ORDER:

@@ -72,9 +72,9 @@ outside the project, are not repeated here.
      - high
      - Lines are lumped RLC ladders of 20 sections per nanosecond in both
        playback decks.
-     - ``tests/test_loads.py`` (ladder sections and their L, C and R by hand),
-       and the two terminated lines of the default unseen set, replayed for
-       every pad and column by every extract.
+     - ``tests/test_loads.py`` (ladder sections and their L, C and R against a
+       hand calculation), and the two terminated lines of the default unseen
+       set, replayed for every pad and column by every extract.
    * - R6
      - sg13g2_IOPadOut4mA into an open 50 ohm, 1 ns line plateaus just above
        the measurement level, so a small current change moves the crossing by

@@ -319,7 +319,7 @@ def test_liberty_extra_index_point_off_the_surface(tmp_path):
     point = (PAD, CORNER, "c2p to pad cell_rise", "slew 0.8, load 11")
     assert set(drifts) == {point}
 
-    # cell (0.33, 7) to (1.26, 15), weights by hand
+    # cell (0.33, 7) to (1.26, 15), weights worked out in the test
     expected = ((1.26 - 0.8) * (15 - 11) * 2.21516 + (0.8 - 0.33) * (15 - 11) * 2.66482
                 + (1.26 - 0.8) * (11 - 7) * 3.08581 + (0.8 - 0.33) * (11 - 7) * 3.53023) / ((1.26 - 0.33) * (15 - 7))
     assert drifts[point] == pytest.approx((expected, expected * 1.012), rel=1e-9)
