@@ -43,9 +43,9 @@ STRETCHES = (4, 16)             # longer windows for a transistor edge that has 
 
 # Capacitance runs: a slow ramp of 10% of iovdd at biases the AC analysis did not use.
 # The ramp is slow because part of the pad's capacitance sits behind internal
-# resistance (sg13g2_IOPadOut4mA with its stage off at typ: 107 fF up to 100 MHz,
-# 74 fF at 1 GHz), and C_comp is the 10 MHz value. The hold after the ramp lets
-# that charge arrive.
+# resistance, so it falls well below its 10 MHz value by 1 GHz ("Falling edge of
+# sg13g2_IOPadOut16mA under replay", section 5.1), while C_comp is the 10 MHz
+# value. The hold after the ramp lets that charge arrive.
 CAP_BIAS = (0.3, 0.7)
 CAP_SPAN = 0.1
 CAP_RAMP = 20e-9
