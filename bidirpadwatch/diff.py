@@ -68,29 +68,37 @@ def _beyond(first, second, percent, floor):
 # Run folders
 # ------------------------------------------------------------------------------
 
+INPUTS = ("kit", "netlists", "options", "ngspice", "pads", "corners")
+
+
 def manifest(run):
+    """The manifest of a run folder, which must name every input that diff compares."""
     path = Path(run) / MARKER
     if not Path(run).is_dir():
         raise InputError(f"{run}: no such folder")
     if not path.is_file():
         raise InputError(f"{run} is not a run folder: {path} missing")
     try:
-        return json.loads(path.read_text())
+        found = json.loads(path.read_text())
     except ValueError as error:
         raise InputError(f"{path}: unreadable: {error}") from None
+    missing = [key for key in INPUTS if not isinstance(found, dict) or key not in found]
+    if missing:
+        raise InputError(f"{path}: no {', '.join(missing)}")
+    return found
 
 
 def input_drifts(first, second):
     """What moved in the inputs: kit files, netlists, options, simulator, pads and corners."""
     drifts = []
     for key, label in (("kit", "kit file"), ("netlists", "netlist")):
-        a, b = first.get(key, {}), second.get(key, {})
+        a, b = first[key], second[key]
         for name in sorted(set(a) | set(b)):
             if a.get(name) != b.get(name):
                 drifts.append(Drift("-", "inputs", label, name, a.get(name), b.get(name), "equal hash"))
     for key in ("options", "ngspice", "pads", "corners"):
-        if first.get(key) != second.get(key):
-            drifts.append(Drift("-", "inputs", key, "-", first.get(key), second.get(key), "equal"))
+        if first[key] != second[key]:
+            drifts.append(Drift("-", "inputs", key, "-", first[key], second[key], "equal"))
     return drifts
 
 

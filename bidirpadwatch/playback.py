@@ -432,7 +432,7 @@ def check_points(rows, low, high):
     thirds = []
     for a, b in zip(rows[:-1], rows[1:]):
         point = a + (b - a) / 3
-        if abs(point / LATTICE - round(point / LATTICE)) < 1e-6:
+        if on_lattice(point):
             point += LATTICE / 2
         if low < point < high:
             thirds.append(point)

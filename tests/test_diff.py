@@ -474,6 +474,7 @@ BAD = {
     "Liberty does not parse": edit(LIBERTY, "cell_rise (Out16mA_3x3) {", "cell_rise (Out16mA_3x3) {{"),
     "manifest missing": remove("manifest.json"),
     "manifest garbled": edit("manifest.json", '"tool":', "tool:"),
+    "manifest without kit hashes": edit("manifest.json", '"kit":', '"kit_files":'),
     "folder missing": remove("."),
 }
 

@@ -2,7 +2,6 @@
 # test_leakage.py   written leakage against a settled transient
 # ==============================================================================
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -12,7 +11,7 @@ from bidirpadwatch.corners import CORNERS
 from bidirpadwatch.kit import Kit
 from bidirpadwatch.liberty.characterize import LEAK_STATES, leak_jobs, leakage
 from bidirpadwatch.liberty.header import read_header
-from test_second_simulation import PAD, folder, netlists  # noqa: F401  (module fixtures)
+from test_second_simulation import PAD, folder, netlists, place  # noqa: F401  (module fixtures)
 
 DECK = Path(__file__).parent / "cases" / "liberty" / "leakage_tran.sp"
 SUPPLIES = ("vdd", "iovdd")
@@ -55,21 +54,12 @@ def written(folder, netlists, corner):
 
 def run_transient(root, corner, when, level, net):
     """The deck of tests/cases/liberty in its own folder, c2p switched into the state."""
-    folder = Path(root) / corner.name / when.replace("!", "n").replace("&", "_")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "corner.sp").write_text(spice.fill("corner.sp", {
-        "corner": corner.name, "mos": corner.mos, "res": corner.res, "cap": corner.cap,
-        "dio": corner.dio, "temp": float(corner.temp), "options": jobs.DEFAULT_OPTIONS}))
-    values = {"pad": PAD.name, "ports": " ".join(PAD.ports), "netlist": net.resolve(),
-              "vdd": corner.vdd, "iovdd": corner.iovdd,
+    name = Path(corner.name) / when.replace("!", "n").replace("&", "_")
+    values = {"vdd": corner.vdd, "iovdd": corner.iovdd,
               "c2p_from": (1.0 - level) * corner.vdd, "c2p_to": level * corner.vdd,
               "ramp_start": RAMP_START, "ramp_end": RAMP_START + RAMP,
               "step": STEP, "stop": STOP, "max_step": MAX_STEP, "early": EARLY, "middle": MIDDLE}
-    text = spice.DeckTemplate(DECK.read_text()).substitute({k: spice.number(v) for k, v in values.items()})
-    (folder / "deck.sp").write_text(text)
-    shutil.copyfile(Kit().spiceinit, folder / ".spiceinit")
+    folder = place(root, name, DECK.name, values, net, corner, DECK.parent)
     spice.run_deck(folder)
     return spice.read_measures(folder / "deck.sp", folder / spice.MEASURES,
                                ("vdd_early", "vdd_late", "iovdd_early", "iovdd_late", "v_pad"))

@@ -61,19 +61,19 @@ RAMP_FIXTURE = {"rising": "iovss", "falling": "iovdd"}
 # Second runs
 # ------------------------------------------------------------------------------
 
-def place(root, name, deck, values, net):
-    """Fill one deck of tests/cases/second into its own folder beside corner.sp and .spiceinit."""
+def place(root, name, deck, values, net, corner=CORNER, decks=DECKS):
+    """Fill one deck of a case folder into its own folder beside corner.sp and .spiceinit."""
     folder = Path(root) / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "corner.sp").write_text(spice.fill("corner.sp", {
-        "corner": CORNER.name, "mos": CORNER.mos, "res": CORNER.res, "cap": CORNER.cap,
-        "dio": CORNER.dio, "temp": float(CORNER.temp), "options": jobs.DEFAULT_OPTIONS}))
+        "corner": corner.name, "mos": corner.mos, "res": corner.res, "cap": corner.cap,
+        "dio": corner.dio, "temp": float(corner.temp), "options": jobs.DEFAULT_OPTIONS}))
     filled = {"pad": PAD.name, "ports": " ".join(PAD.ports), "vdd": COLUMN.vdd,
               "iovdd": COLUMN.iovdd, "netlist": net.resolve()}
     filled.update(values)
-    text = spice.DeckTemplate((DECKS / deck).read_text())
+    text = spice.DeckTemplate((decks / deck).read_text())
     (folder / "deck.sp").write_text(text.substitute({k: spice.number(v) for k, v in filled.items()}))
     shutil.copyfile(Kit().spiceinit, folder / ".spiceinit")
     return folder
