@@ -14,7 +14,7 @@ from .errors import InputError, SimulationError
 from .extract import MARKER, liberty_name
 from .jobs import Runner
 from .kit import Kit
-from .liberty.characterize import cap_job
+from .liberty.characterize import cap_job, cap_pins
 from .liberty.header import read_header
 from .pads import PADS
 
@@ -32,7 +32,7 @@ def within(written, measured):
 
 
 def written_capacitance(path, header):
-    """c2p capacitance, rise and fall in farads for every cell of a written library."""
+    """Capacitance, rise and fall in farads of every measured pin of every cell, by (cell, pin)."""
     try:
         library = parse_liberty(Path(path).read_text())
     except OSError as error:
@@ -41,29 +41,33 @@ def written_capacitance(path, header):
         raise InputError(f"{path}: does not parse: {error}") from None
     cells = {}
     for cell in library.get_groups("cell"):
-        pins = [p for p in cell.get_groups("pin") if p.args[0] == "c2p"]
-        if not pins:
-            raise InputError(f"{path}: {cell.args[0]} has no pin c2p")
-        values = {}
-        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            value = pins[0][name]
-            if value is None:
-                raise InputError(f"{path}: {cell.args[0]} pin c2p has no {name}")
-            values[name] = float(value) * header.capacitance
-        cells[str(cell.args[0])] = values
+        name = str(cell.args[0])
+        if name not in PADS:
+            raise InputError(f"{path}: unknown cell {name}")
+        for pin in cap_pins(PADS[name]):
+            pins = [p for p in cell.get_groups("pin") if p.args[0] == pin]
+            if not pins:
+                raise InputError(f"{path}: {name} has no pin {pin}")
+            values = {}
+            for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                value = pins[0][attribute]
+                if value is None:
+                    raise InputError(f"{path}: {name} pin {pin} has no {attribute}")
+                values[attribute] = float(value) * header.capacitance
+            cells[name, pin] = values
     if not cells:
         raise InputError(f"{path}: no cell")
     return cells
 
 
 def compare(written, measured):
-    """Rows (cell, name, written F, measured F, pass) over every figure of every cell."""
+    """Rows (cell, pin, name, written F, measured F, pass) over every figure of every pin."""
     rows = []
-    for cell in sorted(written):
-        if cell not in measured:
-            raise InputError(f"no charge run for {cell}")
-        for name, value in written[cell].items():
-            rows.append((cell, name, value, measured[cell][name], within(value, measured[cell][name])))
+    for key in sorted(written):
+        if key not in measured:
+            raise InputError(f"no charge run for {key[0]} pin {key[1]}")
+        for name, value in written[key].items():
+            rows.append((*key, name, value, measured[key][name], within(value, measured[key][name])))
     return rows
 
 
@@ -89,13 +93,11 @@ def main(argv):
             header = read_header(kit.io_liberty(corner))
             path = run / "liberty" / f"{liberty_name(corner)}.lib"
             written = written_capacitance(path, header)
-            for cell in written:
-                if cell not in PADS:
-                    raise InputError(f"{path}: unknown cell {cell}")
+            for cell, pin in written:
                 netlist = run / "netlists" / f"{cell}.sp"
                 if not netlist.is_file():
                     raise InputError(f"netlist missing: {netlist}")
-                jobs.append(cap_job(PADS[cell], corner, header, netlist, RAMP, "capcheck"))
+                jobs.append(cap_job(PADS[cell], corner, header, netlist, RAMP, "capcheck", pin))
             plans.append((corner, header, path, written))
         results = runner.run(jobs)
     except InputError as error:
@@ -106,18 +108,18 @@ def main(argv):
         return 1
 
     for corner, header, path, written in plans:
-        vdd = header.voltage["vdd"]
         measured = {}
-        for cell in written:
-            result = results[f"{PADS[cell].short}.capcheck.{corner.name}"]
-            rise = result.measures["q_rise"] / vdd
-            fall = -result.measures["q_fall"] / vdd
-            measured[cell] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
-                              "fall_capacitance": fall}
+        for cell, pin in written:
+            job = cap_job(PADS[cell], corner, header, Path(cell), RAMP, "capcheck", pin)
+            swing = header.voltage["iovdd" if pin == "pad" else "vdd"]
+            rise = results[job.name].measures["q_rise"] / swing
+            fall = -results[job.name].measures["q_fall"] / swing
+            measured[cell, pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
+                                   "fall_capacitance": fall}
         print(f"{corner.name:<5} {path}")
-        for cell, name, value, reference, passed in compare(written, measured):
+        for cell, pin, name, value, reference, passed in compare(written, measured):
             failed |= not passed
-            print(f"  {cell:<22} {name:<17} written {value * 1e15:8.2f} fF  charge run "
+            print(f"  {cell:<22} {pin:<6} {name:<17} written {value * 1e15:8.2f} fF  charge run "
                   f"{reference * 1e15:8.2f} fF  {'pass' if passed else 'FAIL'}")
     print(f"capacitance check: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0

@@ -306,23 +306,30 @@ def liberty_files(run):
 
 
 def table_drifts(pad, corner, label, first, second, time_scale, unit=""):
+    """Drift of one table at the union of both grids within their overlap; slew alone on one-axis tables."""
+    if first.one_axis != second.one_axis:
+        shape = {True: "slew", False: "slew and load"}
+        return [Drift(pad, corner, label, "axes", shape[first.one_axis], shape[second.one_axis], "same axes")]
+
     drifts = []
-    for axis, a_index, b_index in (("index_1", first.index_1, second.index_1),
-                                   ("index_2", first.index_2, second.index_2)):
+    axes = [("index_1", first.index_1, second.index_1)]
+    if not first.one_axis:
+        axes.append(("index_2", first.index_2, second.index_2))
+    shared = []
+    for axis, a_index, b_index in axes:
         if a_index[0] != b_index[0] or a_index[-1] != b_index[-1]:
             drifts.append(Drift(pad, corner, label, f"{axis} range", f"{a_index[0]:g} to {a_index[-1]:g}",
                                 f"{b_index[0]:g} to {b_index[-1]:g}", "equal range"))
-    slews = [s for s in np.union1d(first.index_1, second.index_1)
-             if max(first.index_1[0], second.index_1[0]) <= s <= min(first.index_1[-1], second.index_1[-1])]
-    loads = [c for c in np.union1d(first.index_2, second.index_2)
-             if max(first.index_2[0], second.index_2[0]) <= c <= min(first.index_2[-1], second.index_2[-1])]
-    for slew in slews:
+        low, high = max(a_index[0], b_index[0]), min(a_index[-1], b_index[-1])
+        shared.append([x for x in np.union1d(a_index, b_index) if low <= x <= high])
+    loads = [None] if first.one_axis else shared[1]
+
+    for slew in shared[0]:
         for load in loads:
-            a = lib.bilinear(first.index_1, first.index_2, first.values, slew, load)
-            b = lib.bilinear(second.index_1, second.index_2, second.values, slew, load)
+            a, b = first.at(slew, load), second.at(slew, load)
             if _beyond(a, b, LIB_PCT, LIB_S / time_scale):
-                drifts.append(Drift(pad, corner, label, f"slew {slew:g}, load {load:g}", a, b,
-                                    f"{LIB_PCT:g}% or {LIB_S * 1e12:g} ps", unit))
+                point = f"slew {slew:g}" if load is None else f"slew {slew:g}, load {load:g}"
+                drifts.append(Drift(pad, corner, label, point, a, b, f"{LIB_PCT:g}% or {LIB_S * 1e12:g} ps", unit))
     return drifts
 
 
@@ -350,6 +357,8 @@ def cell_drifts(pad, corner, first, second, where_a, where_b, scales, units=("",
             b = lib.read_table(second[0], arcs_b[arc], name, f"{where_b}, {pad} {arc}")
             for table, where in ((a, where_a), (b, where_b)):
                 for axis, index in (("index_1", table.index_1), ("index_2", table.index_2)):
+                    if index is None:
+                        continue
                     if index.size < 2 or not all(index[1:] > index[:-1]):
                         raise InputError(f"{where}, {pad} {arc}: {name} {axis} does not rise")
             drifts += table_drifts(pad, corner, f"{arc} {name}", a, b, time_scale, units[0])

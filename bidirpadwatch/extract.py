@@ -217,12 +217,15 @@ def _area(kit, cell):
 
 
 def liberty_plan(kit, pads, corners):
+    """Headers, the (pad, corner) pairs and a grid per arc kind, started from the kit's index."""
     headers = {c.name: read_header(kit.io_liberty(c)) for c in corners}
     keys = [(p, c) for c in corners for p in pads]
     grids = {}
     for pad, corner in keys:
-        slews, loads = headers[corner.name].index(pad.name)
-        grids[pad.name, corner.name] = lib.Arcs(slews, loads)
+        for kind in lib.arc_kinds(pad):
+            related = lib.ARC_KINDS[kind][0]
+            slews, loads = headers[corner.name].index(pad.name, related=related)
+            grids[pad.name, corner.name, kind] = lib.Arcs(slews, loads if kind != "disable" else [None])
     return headers, keys, grids
 
 
@@ -236,10 +239,11 @@ def liberty_first_jobs(headers, keys, grids, netlists):
     jobs = []
     for pad, corner in keys:
         header = headers[corner.name]
-        arcs = grids[pad.name, corner.name]
+        arcs = grids[pad.name, corner.name, "c2p"]
+        netlist_path = netlists[pad.name, "full"]
         jobs += [_probe(pad, corner, header, netlists, arcs, load) for load in (arcs.loads[0], arcs.loads[-1])]
-        jobs.append(lib.cap_job(pad, corner, header, netlists[pad.name, "full"]))
-        jobs += lib.leak_jobs(pad, corner, header, netlists[pad.name, "full"])
+        jobs += [lib.cap_job(pad, corner, header, netlist_path, pin=pin) for pin in lib.cap_pins(pad)]
+        jobs += lib.leak_jobs(pad, corner, header, netlist_path)
     return jobs
 
 
@@ -266,11 +270,38 @@ def worst_miss(worst):
     return lib.TABLES[quantity], error, allowed / lib.SHARE, point
 
 
-def omission_text(arcs, header):
+def omission_text(arcs, header, kind="c2p"):
     table, error, bound, point = worst_miss(arcs.worst)
-    return (f"{table} misses by {error * header.time * 1e12:.1f} ps between grid points "
-            f"({error / bound:.0%} of the arc bound, kept within {lib.SHARE:.0%} of it) at slew "
-            f"{point[0]:g}, load {point[1]:g}, after {lib.ROUNDS} refinements")
+    where = f"slew {point[0]:g}" + (f", load {point[1]:g}" if point[1] is not None else "")
+    related, timing_type, _ = lib.ARC_KINDS[kind]
+    return (f"{related} to pad {timing_type} {table} misses by {error * header.time * 1e12:.1f} ps "
+            f"between grid points ({error / bound:.0%} of the arc bound, kept within {lib.SHARE:.0%} "
+            f"of it) at {where}, after {lib.ROUNDS} refinements")
+
+
+def _grid_jobs(pad, corner, header, netlists, arcs, kind, window):
+    """Jobs of the grid points and cell centres that have no result yet, with what each is for."""
+    jobs, wanted = [], {}
+    if kind == "disable":
+        points = [(s, None) for s in arcs.slews if (s, None) not in arcs.points]
+        centres = [(lib._mid(arcs.slews, i), None) for i in range(len(arcs.slews) - 1)]
+    else:
+        points = [(s, l) for s in arcs.slews for l in arcs.loads if (s, l) not in arcs.points]
+        centres = [(lib._mid(arcs.slews, i), lib._mid(arcs.loads, j))
+                   for i in range(len(arcs.slews) - 1) for j in range(len(arcs.loads) - 1)]
+    centres = [p for p in centres if p not in arcs.centres]
+    for role, group in (("grid", points), ("centre", centres)):
+        for slew, load in group:
+            if kind == "disable":
+                found = lib.disable_jobs(pad, corner, header, netlists[pad.name, "full"], slew, role)
+                jobs += found.values()
+                wanted[next(iter(found.values())).name] = (role, (slew, load), found)
+            else:
+                job = lib.arc_job(pad, corner, header, netlists[pad.name, "full"], slew, load,
+                                  window(load), role, kind)
+                jobs.append(job)
+                wanted[job.name] = (role, (slew, load), None)
+    return jobs, wanted
 
 
 def extract_liberty(runner, kit, pads, corners, netlists, plan, results):
@@ -279,70 +310,75 @@ def extract_liberty(runner, kit, pads, corners, netlists, plan, results):
     windows = {}
     for pad, corner in keys:
         header = headers[corner.name]
-        arcs = grids[pad.name, corner.name]
+        arcs = grids[pad.name, corner.name, "c2p"]
         spans = []
         for load in (arcs.loads[0], arcs.loads[-1]):
             job = _probe(pad, corner, header, netlists, arcs, load)
             spans.append(edge_span(lib.arc_result(results[job.name], header), header))
         windows[pad.name, corner.name] = (arcs.loads[0], arcs.loads[-1], spans[0], spans[1])
 
-    def window(pad, corner, load):
-        return edge_window(windows[pad.name, corner.name], load)
-
     # grid rounds: simulate what is new, check cell centres, refine
     missed = {}
     for round_number in range(lib.ROUNDS + 1):
         jobs, wanted = [], {}
-        for pad, corner in keys:
-            arcs = grids[pad.name, corner.name]
-            header = headers[corner.name]
-            points = [(s, l) for s in arcs.slews for l in arcs.loads if (s, l) not in arcs.points]
-            centres = [(lib._mid(arcs.slews, i), lib._mid(arcs.loads, j))
-                       for i in range(len(arcs.slews) - 1) for j in range(len(arcs.loads) - 1)]
-            centres = [p for p in centres if p not in arcs.centres]
-            for kind, group in (("grid", points), ("centre", centres)):
-                for slew, load in group:
-                    job = lib.arc_job(pad, corner, header, netlists[pad.name, "full"], slew, load,
-                                      window(pad, corner, load), kind)
-                    jobs.append(job)
-                    wanted[job.name] = (pad, corner, kind, (slew, load))
+        for (name, corner_name, kind), arcs in grids.items():
+            pad, corner = PADS[name], CORNERS[corner_name]
+            window = lambda load, key=(name, corner_name): edge_window(windows[key], load)
+            found, their = _grid_jobs(pad, corner, headers[corner_name], netlists, arcs, kind, window)
+            jobs += found
+            wanted.update({job: (name, corner_name, kind) + item for job, item in their.items()})
         grid_results = runner.run(jobs)
         count += len(jobs)
-        for name, (pad, corner, kind, point) in wanted.items():
-            arcs = grids[pad.name, corner.name]
-            values = lib.arc_result(grid_results[name], headers[corner.name])
-            (arcs.points if kind == "grid" else arcs.centres)[point] = values
+        for job_name, (name, corner_name, kind, role, point, disable) in wanted.items():
+            arcs = grids[name, corner_name, kind]
+            header = headers[corner_name]
+            if disable is not None:
+                values = lib.disable_result(grid_results, disable, header)
+            else:
+                values = lib.arc_result(grid_results[job_name], header)
+            (arcs.points if role == "grid" else arcs.centres)[point] = values
 
         refined = False
-        for pad, corner in keys:
-            arcs = grids[pad.name, corner.name]
-            misses, arcs.worst = lib.centre_misses(arcs, headers[corner.name])
+        for (name, corner_name, kind), arcs in grids.items():
+            header = headers[corner_name]
+            misses, arcs.worst = lib.centre_misses(arcs, header, kind)
             if not misses:
-                missed.pop((pad.name, corner.name), None)
+                missed.pop((name, corner_name, kind), None)
                 continue
-            missed[pad.name, corner.name] = omission_text(arcs, headers[corner.name])
+            missed[name, corner_name, kind] = omission_text(arcs, header, kind)
             if round_number < lib.ROUNDS:
                 arcs.slews = lib.refine(arcs.slews, misses, 0)
-                arcs.loads = lib.refine(arcs.loads, misses, 1)
+                if kind != "disable":
+                    arcs.loads = lib.refine(arcs.loads, misses, 1)
                 arcs.centres = {}
                 refined = True
         if not refined:
             break
 
+    # a pad whose arc misses is left out of that corner's library whole
+    left_out = {}
+    for (name, corner_name, kind), text in missed.items():
+        left_out.setdefault((name, corner_name), []).append(text)
     libraries = {}
     for corner in corners:
         header = headers[corner.name]
         cells = []
         for pad in pads:
-            if (pad.name, corner.name) in missed:
+            if (pad.name, corner.name) in left_out:
                 continue
+            capacitance = {}
+            for pin in lib.cap_pins(pad):
+                tag = "" if pin == "c2p" else f".{pin}"
+                capacitance[pin] = lib.pin_capacitance(results[f"{pad.short}.pincap{tag}.{corner.name}"],
+                                                       header, pin)
             cells.append({
-                "pad": pad, "arcs": grids[pad.name, corner.name],
-                "capacitance": lib.pin_capacitance(results[f"{pad.short}.pincap.{corner.name}"], header),
+                "pad": pad, "arcs": {kind: grids[pad.name, corner.name, kind] for kind in lib.arc_kinds(pad)},
+                "capacitance": capacitance,
                 "leakage": lib.leakage(results, pad, corner, header),
                 "area": _area(kit, pad.name),
             })
         libraries[corner.name] = (header, cells)
+    missed = {key: "; ".join(texts) for key, texts in left_out.items()}
     return libraries, grids, missed, count
 
 

@@ -20,6 +20,8 @@ from .kit import Kit
 MEDIAN_LIMIT_PERCENT = 25.0
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_TABLES = ("cell_rise", "cell_fall")
+ARC_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
@@ -79,15 +81,48 @@ def bilinear(index_1, index_2, values, x, y):
                  + t * u * values[i + 1, j + 1])
 
 
+def linear(index, values, x):
+    """Table value at x on a one-axis table, refused outside its index as in bilinear."""
+    index = np.asarray(index, dtype=float)
+    values = np.asarray(values, dtype=float)
+
+    if index.ndim != 1 or index.size < 2:
+        raise ValueError("index_1 must hold at least two points")
+    if not np.all(np.isfinite(index)) or not np.all(np.diff(index) > 0):
+        raise ValueError("index_1 must rise strictly")
+    if values.shape != (index.size,):
+        raise ValueError(f"values have shape {values.shape}, index is {index.size}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values hold a non-finite number")
+    if not index[0] <= x <= index[-1]:
+        raise ValueError(f"index_1 point {x:g} lies outside {index[0]:g} to {index[-1]:g}")
+
+    i = min(int(np.searchsorted(index, x, side="right")) - 1, index.size - 2)
+    t = (x - index[i]) / (index[i + 1] - index[i])
+    return float((1 - t) * values[i] + t * values[i + 1])
+
+
 # ------------------------------------------------------------------------------
 # Liberty reading
 # ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Table:
+    """A slew-by-load table, or a slew-only one with index_2 None and one row of values."""
     index_1: np.ndarray
-    index_2: np.ndarray
+    index_2: np.ndarray | None
     values: np.ndarray
+
+    @property
+    def one_axis(self):
+        return self.index_2 is None
+
+    def at(self, slew, load=None):
+        if self.one_axis:
+            return linear(self.index_1, self.values, slew)
+        if load is None:
+            raise ValueError("a slew-by-load table needs a load")
+        return bilinear(self.index_1, self.index_2, self.values, slew, load)
 
 
 @dataclass(frozen=True)
@@ -254,14 +289,18 @@ def read_table(library, timing, name, where):
         raise InputError(f"{where}: {name} uses template {template_name}, "
                          f"which the library defines {len(templates)} times")
     template = templates[0]
-    axes = (text(attribute(template, "variable_1", where, "")), text(attribute(template, "variable_2", where, "")))
-    if axes != (SLEW_VARIABLE, LOAD_VARIABLE):
-        raise InputError(f"{where}: template {template_name} has axes {axes[0] or 'none'} and "
-                         f"{axes[1] or 'none'}, not {SLEW_VARIABLE} and {LOAD_VARIABLE}")
+    variables = tuple(text(attribute(template, f"variable_{n}", where, "")) for n in (1, 2, 3))
+    if variables not in ((SLEW_VARIABLE, LOAD_VARIABLE, ""), (SLEW_VARIABLE, "", "")):
+        found = ", ".join(v for v in variables if v) or "none"
+        raise InputError(f"{where}: template {template_name} has axes {found}, not {SLEW_VARIABLE} "
+                         f"and {LOAD_VARIABLE}, nor {SLEW_VARIABLE} alone")
+    keys = ("index_1", "index_2") if variables[1] else ("index_1",)
+    if len(keys) == 1 and attribute(group, "index_2", where) is not None:
+        raise InputError(f"{where}: {name} gives index_2, but template {template_name} has one axis")
 
     # index and values, the table's own index ahead of the template's
     axes = []
-    for key in ("index_1", "index_2"):
+    for key in keys:
         value = attribute(group, key, where)
         if value is None:
             value = attribute(template, key, where)
@@ -275,6 +314,12 @@ def read_table(library, timing, name, where):
     if content is None:
         raise InputError(f"{where}: {name} has no values")
     values = numbers(content, where, f"{name} values")
+
+    if len(axes) == 1:
+        if values.shape != (1, axes[0].size):
+            raise InputError(f"{where}: {name} values are {values.shape[0]}x{values.shape[1]}, "
+                             f"its one-axis index has {axes[0].size} points")
+        return Table(axes[0], None, values[0])
     if values.shape != (axes[0].size, axes[1].size):
         raise InputError(f"{where}: {name} values are {values.shape[0]}x{values.shape[1]}, "
                          f"its index is {axes[0].size}x{axes[1].size}")
@@ -291,13 +336,15 @@ class Entry:
     arc: Arc
     table: str
     slew: float
-    load: float
+    load: float | None
 
 
 @dataclass(frozen=True)
 class Row:
     pad: str
     corner: str
+    timing_type: str
+    tables: str
     entries: int
     median: float
     worst: float
@@ -313,28 +360,68 @@ class Row:
 
 def table_errors(ours, kit, arc, name, where):
     """Error of every kit entry against the written table read at the kit's index."""
+    if kit.one_axis and not ours.one_axis:
+        raise InputError(f"{where}: written {name} has a load axis, the kit's has slew alone")
+    loads = [None] if kit.one_axis else kit.index_2
     entries = []
     for i, slew in enumerate(kit.index_1):
-        for j, load in enumerate(kit.index_2):
-            reference = kit.values[i, j]
+        for j, load in enumerate(loads):
+            reference = kit.values[i] if kit.one_axis else kit.values[i, j]
+            point = f"slew {slew:g}" if load is None else f"slew {slew:g}, load {load:g}"
             if reference == 0:
-                raise InputError(f"{where}: kit {name} is zero at slew {slew:g}, load {load:g}, "
+                raise InputError(f"{where}: kit {name} is zero at {point}, "
                                  "so no relative error can be formed there")
             try:
-                value = bilinear(ours.index_1, ours.index_2, ours.values, slew, load)
+                value = ours.at(slew, load)
             except ValueError as error:
                 raise InputError(f"{where}: written {name} cannot be read at the kit's point "
-                                 f"(slew {slew:g}, load {load:g}): {error}") from None
-            entries.append(Entry(abs(value - reference) / abs(reference) * 100.0,
-                                 arc, name, float(slew), float(load)))
+                                 f"({point}): {error}") from None
+            entries.append(Entry(abs(value - reference) / abs(reference) * 100.0, arc, name,
+                                 float(slew), None if load is None else float(load)))
     return entries
 
 
-def summarize(pad, corner_name, entries, units):
+def arc_label(arc):
+    return f"{arc.related_pin} to {arc.pin}"
+
+
+def compared_label(compared):
+    """Tables compared in a row, named once, or arc by arc where the arcs differ."""
+    if len(set(compared.values())) == 1:
+        return ", ".join(next(iter(compared.values())))
+    return "; ".join(f"{arc_label(arc)} {', '.join(names)}" for arc, names in compared.items())
+
+
+def summarize(pad, corner_name, timing_type, compared, entries, units):
     percents = np.array([e.percent for e in entries])
     worst = entries[int(np.argmax(percents))]
-    return Row(pad, corner_name, len(entries), float(np.median(percents)), worst.percent,
-               str(worst.arc), worst.table, (worst.slew, worst.load), units)
+    return Row(pad, corner_name, timing_type, compared_label(compared), len(entries),
+               float(np.median(percents)), worst.percent, arc_label(worst.arc), worst.table,
+               (worst.slew, worst.load), units)
+
+
+def repeats_delay(kit, timing, name, table, where):
+    """True for a kit transition table equal, entry by entry, to its delay table of that edge.
+
+    Such a table holds the delay and no transition, so the written
+    transition is not compared with it.
+    """
+    if not name.endswith("_transition"):
+        return False
+    delay = "cell_" + name.removesuffix("_transition")
+    if not timing.get_groups(delay):
+        return False
+    other = read_table(kit, timing, delay, where)
+    same_loads = (other.index_2 is None and table.index_2 is None) or (
+        other.index_2 is not None and table.index_2 is not None
+        and np.array_equal(other.index_2, table.index_2))
+    return (other.values.shape == table.values.shape and np.array_equal(other.index_1, table.index_1)
+            and same_loads and np.allclose(other.values, table.values, rtol=1e-9, atol=0.0))
+
+
+def type_order(timing_type):
+    known = ARC_TYPES.index(timing_type) if timing_type in ARC_TYPES else len(ARC_TYPES)
+    return known, timing_type
 
 
 @dataclass(frozen=True)
@@ -367,7 +454,7 @@ def read_pair(written_path, kit_path):
 
 
 def compare(written_path, kit_path, corner_name):
-    """One row per written pad: median and worst error against the kit's tables."""
+    """One row per written pad and arc type: median and worst error against the kit's tables."""
     return compare_pair(read_pair(written_path, kit_path), corner_name)
 
 
@@ -383,8 +470,10 @@ def compare_pair(pair, corner_name):
         if not ours_arcs:
             raise InputError(f"{written_where}: pad {pad} has no timing arc")
 
-        entries = []
+        # entries of each arc, gathered by arc type
+        entries, compared = {}, {}
         for arc, timing in ours_arcs.items():
+            ours_where, kit_arc_where = f"{written_where}, {pad} {arc}", f"{kit_where}, {pad} {arc}"
             if arc not in kit_arcs:
                 raise InputError(f"{written_where}: arc {arc} of {pad} has no match in {kit_where}")
             ours_sense = text(attribute(timing, "timing_sense", written_where, "none"))
@@ -392,12 +481,29 @@ def compare_pair(pair, corner_name):
             if ours_sense != kit_sense:
                 raise InputError(f"{written_where}: arc {arc} of {pad} has timing_sense {ours_sense}, "
                                  f"the kit's is {kit_sense}")
-            for name in TABLES:
-                ours_table = read_table(written, timing, name, f"{written_where}, {pad} {arc}")
-                kit_table = read_table(kit, kit_arcs[arc], name, f"{kit_where}, {pad} {arc}")
-                entries += table_errors(ours_table, kit_table, arc, name, f"{written_where}, {pad} {arc}")
 
-        rows.append(summarize(pad, corner_name, entries, units))
+            names = tuple(name for name in TABLES if timing.get_groups(name))
+            if not any(name in names for name in DELAY_TABLES):
+                raise InputError(f"{ours_where}: no delay table (neither cell_rise nor cell_fall)")
+            kept = []
+            for name in names:
+                if not kit_arcs[arc].get_groups(name):
+                    raise InputError(f"{kit_arc_where}: no {name} table, which the written arc has")
+                ours_table = read_table(written, timing, name, ours_where)
+                kit_table = read_table(kit, kit_arcs[arc], name, kit_arc_where)
+                if repeats_delay(kit, kit_arcs[arc], name, kit_table, kit_arc_where):
+                    continue
+                errors = table_errors(ours_table, kit_table, arc, name, ours_where)
+                entries.setdefault(arc.timing_type, []).extend(errors)
+                kept.append(name)
+            skipped = [name for name in names if name not in kept]
+            if skipped:
+                kept.append(f"not {' or '.join(skipped)}, which the kit gives equal to its delay")
+            compared.setdefault(arc.timing_type, {})[arc] = tuple(kept)
+
+        for timing_type in sorted(entries, key=type_order):
+            rows.append(summarize(pad, corner_name, timing_type, compared[timing_type],
+                                  entries[timing_type], units))
     return rows
 
 
@@ -419,14 +525,15 @@ class Figure:
         return self.written / self.kit
 
 
-def positive(group, name, where):
+def positive(group, name, where, zero=False):
+    """One number that must be positive, or zero where zero is allowed."""
     value = attribute(group, name, where)
     if value is None:
         raise InputError(f"{where}: no {name}")
     number = numbers(value, where, name)
     if number.size != 1:
         raise InputError(f"{where}: {name} must be one number")
-    if not number.item() > 0:
+    if not (number.item() > 0 or zero and number.item() == 0):
         raise InputError(f"{where}: {name} is {number.item():g}, not a positive number")
     return number.item()
 
@@ -441,7 +548,8 @@ def max_capacitances(pair, pad, corner_name):
     for pin in driven:
         if pin not in kit_pins:
             raise InputError(f"{pair.kit_where}: {pad} has no pin {pin}")
-        ours = positive(written_pins[pin], "max_capacitance", f"{pair.written_where}, {pad} pin {pin}")
+        # zero is written where no load meets the transition limit
+        ours = positive(written_pins[pin], "max_capacitance", f"{pair.written_where}, {pad} pin {pin}", True)
         theirs = positive(kit_pins[pin], "max_capacitance", f"{pair.kit_where}, {pad} pin {pin}")
         found.append(Figure(pad, corner_name, f"max_capacitance {pin}", ours, theirs, pair.units[1]))
     return found
@@ -536,11 +644,12 @@ def corner_list(spec):
 
 def row_line(row):
     time_label, load_label = row.units
+    slew, load = row.worst_point
+    point = f"slew {slew:g} {time_label}" + ("" if load is None else f", load {load:g} {load_label}")
     verdict = "pass" if row.passed else "FAIL"
-    return (f"  {row.pad:<24} {row.corner:<5} {row.entries:>5} entries"
+    return (f"  {row.pad:<24} {row.corner:<5} {row.timing_type:<19} {row.entries:>5} entries"
             f"  median {row.median:7.2f}%  worst {row.worst:7.2f}%"
-            f"  at {row.worst_arc} {row.worst_table}, slew {row.worst_point[0]:g} {time_label},"
-            f" load {row.worst_point[1]:g} {load_label}  {verdict}")
+            f"  at {row.worst_arc} {row.worst_table}, {point}  {verdict}  compared {row.tables}")
 
 
 def figure_line(figure):
@@ -598,7 +707,8 @@ def main(argv=None):
             print(figure_line(figure))
 
     # verdict
-    reasons = [f"{row.pad} {row.corner} median {row.median:.2f}% over {MEDIAN_LIMIT_PERCENT:g}%" for row in over]
+    reasons = [f"{row.pad} {row.corner} {row.timing_type} median {row.median:.2f}% over {MEDIAN_LIMIT_PERCENT:g}%"
+               for row in over]
     reasons += [f"{name} not compared" for name in failed]
     if not reasons:
         print("kit comparison: PASS")

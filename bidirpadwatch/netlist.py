@@ -8,6 +8,7 @@ from pathlib import Path
 from . import __version__
 from .errors import InputError
 from .kit import sha256
+from .pads import PADS
 
 ANTENNAS = ("dantenna", "dpantenna")
 ANTENNA_MODELS = ("darea", "dperim", "dcorner", "dparea", "dpperim", "dpcorner")
@@ -218,6 +219,9 @@ def build(kit, pads, folder, variants=VARIANTS):
     for pad in pads:
         for variant in variants:
             if variant != "full" and not _has_stage(kit_text, pad):
+                continue
+            # a pad with an enable is turned off through it, so it needs no stage-off copy
+            if variant == "stage_off" and pad in PADS and PADS[pad].enable:
                 continue
             path = folder / netlist_name(pad, variant)
             path.write_text(build_text(kit_text, diodes_text, pad, variant, hashes))

@@ -26,7 +26,9 @@ PADS = {
         Pad("sg13g2_IOPadOut4mA",     SUPPLIES + ("c2p", "pad"),                  "Output",  False, False, True),
         Pad("sg13g2_IOPadOut16mA",    SUPPLIES + ("c2p", "pad"),                  "Output",  False, False, True),
         Pad("sg13g2_IOPadOut30mA",    SUPPLIES + ("c2p", "pad"),                  "Output",  False, False, True),
+        Pad("sg13g2_IOPadTriOut4mA",  SUPPLIES + ("c2p", "c2p_en", "pad"),        "3-state", True,  False, True),
         Pad("sg13g2_IOPadTriOut16mA", SUPPLIES + ("c2p", "c2p_en", "pad"),        "3-state", True,  False, True),
+        Pad("sg13g2_IOPadTriOut30mA", SUPPLIES + ("c2p", "c2p_en", "pad"),        "3-state", True,  False, True),
         Pad("sg13g2_IOPadInOut4mA",   SUPPLIES + ("p2c", "c2p", "c2p_en", "pad"), "I/O",     True,  True,  True),
         Pad("sg13g2_IOPadInOut30mA",  SUPPLIES + ("p2c", "c2p", "c2p_en", "pad"), "I/O",     True,  True,  True),
         Pad("sg13g2_IOPadIn",         SUPPLIES + ("p2c", "pad"),                  "Input",   False, True,  False),
@@ -34,7 +36,8 @@ PADS = {
 }
 
 # Pads that extract builds today; the rest stand on signoff/pending
-BUILT = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA")
+BUILT = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA",
+         "sg13g2_IOPadTriOut4mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadTriOut30mA")
 
 
 def check_pad(name):

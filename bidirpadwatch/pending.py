@@ -30,6 +30,8 @@ PROJECT = "bidirpadwatch"
 PRESENCE = {"liberty": "padlib:liberty:{item}/present", "ibis": "bidirpadwatch:ibis:{item}/present"}
 PRESENCE_KEY = re.compile(r"^(padlib:liberty|bidirpadwatch:ibis):(?P<item>[^/:\s]+/[^/:\s]+)/present$")
 
+FULL_RUN = "full run"
+
 MEASURED = re.compile(r"\d(\.\d+)?\s*(%|ps|ns|fF|pF|mA|uA)")
 MISS_WORDS = re.compile(r"\b(miss|misses|missed|off by|error of)\b", re.IGNORECASE)
 
@@ -63,18 +65,19 @@ def read_rows(path):
 
 
 def omissions(run):
-    """Presence keys of every part that the run left out of its written files."""
+    """Presence keys of every part that the run left out of its written files, and its pads."""
     manifest = Path(run) / "manifest.json"
     if not manifest.is_file():
         raise PendingError(f"{manifest}: missing")
     try:
-        omitted = json.loads(manifest.read_text())["omitted"]
+        content = json.loads(manifest.read_text())
         keys = {}
-        for entry in omitted:
+        for entry in content["omitted"]:
             keys[PRESENCE[entry["format"]].format(item=entry["item"])] = entry["error"]
+        pads = [str(pad) for pad in content["pads"]]
     except (ValueError, KeyError, TypeError) as error:
-        raise PendingError(f"{manifest}: no readable list of omitted parts ({error!r})") from None
-    return keys
+        raise PendingError(f"{manifest}: no readable list of pads and omitted parts ({error!r})") from None
+    return keys, pads
 
 
 # ------------------------------------------------------------------------------
@@ -108,20 +111,33 @@ def row_faults(key, reason):
     return faults
 
 
-def check(rows, omitted):
-    """Lines that fail the guard: bad rows, and presence rows and omissions that do not match."""
-    failures = []
+def check(rows, omitted, pads):
+    """Lines that fail the guard, and the presence rows of pads that the run did not extract.
+
+    A presence row of a pad outside the run cannot be matched with it, so it
+    must name the full run that measured its error, and is listed as not
+    checked here.
+    """
+    failures, outside = [], []
     presence = set()
     for number, key, reason in rows:
         for fault in row_faults(key, reason):
             failures.append(f"line {number}: {key}: {fault}")
-        if PRESENCE_KEY.match(key):
-            presence.add(key)
-            if key not in omitted:
-                failures.append(f"line {number}: {key}: the run left no such part out")
+        match = PRESENCE_KEY.match(key)
+        if not match:
+            continue
+        if match.group("item").split("/")[0] not in pads:
+            if FULL_RUN not in reason:
+                failures.append(f"line {number}: {key}: the pad is outside the run, so the row must "
+                                f"name the {FULL_RUN} that measured it")
+            outside.append(key)
+            continue
+        presence.add(key)
+        if key not in omitted:
+            failures.append(f"line {number}: {key}: the run left no such part out")
     for key in sorted(set(omitted) - presence):
         failures.append(f"{key} is missing: the run left the part out ({omitted[key]})")
-    return failures
+    return failures, outside
 
 
 def main(argv):
@@ -130,10 +146,12 @@ def main(argv):
         return 2
     try:
         rows = read_rows(argv[0])
-        failures = check(rows, omissions(argv[1]))
+        failures, outside = check(rows, *omissions(argv[1]))
     except PendingError as error:
         print(f"pending: error: {error}", file=sys.stderr)
         return 2
+    for key in outside:
+        print(f"pending: {key}: pad outside this run, not checked here")
     for failure in failures:
         print(f"pending: {failure}")
     print(f"pending list: {'FAIL' if failures else 'PASS'} ({len(rows)} rows)")

@@ -12,7 +12,7 @@ import numpy as np
 from . import spice
 from .corners import COLUMNS, CORNERS
 from .errors import InputError, MeasureError
-from .ibis.method import FAST_SLEW, LATTICE, RAMP_START, VT_MAX_STEP
+from .ibis.method import FAST_SLEW, LATTICE, RAMP_START, VT_MAX_STEP, off_variant
 from .ibis.read import COLUMNS as COLUMN_ORDER
 from .jobs import Job
 from .loads import DEFAULT, parse
@@ -444,20 +444,31 @@ def on_lattice(volts):
     return np.abs(volts / LATTICE - np.round(volts / LATTICE)) < 1e-3
 
 
-# Driver states of the I-V check: netlist variant, c2p high, model state
+# Driver states of the I-V check: netlist variant, c2p high, c2p_en high, model state
 IV_STATES = {
-    "pullup":   ("full",      True,  "pullup"),
-    "pulldown": ("full",      False, "pulldown"),
-    "off":      ("stage_off", False, "off"),
+    "pullup":   ("full",      True,  True,  "pullup"),
+    "pulldown": ("full",      False, True,  "pulldown"),
+    "off":      ("stage_off", False, True,  "off"),
 }
+HIGH_Z = "high-z"
+HIGH_Z_STATE = ("full", False, False, "off")
+
+
+def iv_states(pad):
+    """States of one pad; a pad with an enable is off in high impedance, c2p_en low."""
+    states = {k: v for k, v in IV_STATES.items() if k != "off" or not pad.enable}
+    if pad.enable:
+        states[HIGH_Z] = HIGH_Z_STATE
+    return states
 
 
 def iv_job(model, pad, state, netlist, kind, shifted, thirds):
     corner, values = _supplies(model, pad)
-    _, high, _ = IV_STATES[state]
+    _, high, enabled, _ = iv_states(pad)[state]
     values.update(model="transistors" if kind == "pad" else "IBIS driver", state=state,
                   devices=".include corner.sp" if kind == "pad" else "* behavioural driver, no device models",
-                  c2p=model.vdd if high else 0.0, start=shifted[0], stop=shifted[-1], step=LATTICE,
+                  c2p=model.vdd if high else 0.0, c2p_en=model.vdd if enabled else 0.0,
+                  start=shifted[0], stop=shifted[-1], step=LATTICE,
                   points=" ".join(f"{v:.6f}" for v in thirds))
     return Job(f"{pad.short}.replay.{model.column}.{kind}.iv.{state}", "playback_iv.sp", values, corner, netlist,
                tables={"iv.txt": len(shifted), "points.txt": len(thirds)})
@@ -493,6 +504,19 @@ def iv_points(model, state, pad_result, ibis_result):
             points.append(IvPoint(model.pad, model.column, state, float(v), float(transistor),
                                   float(behavioural), model.signed))
     return points
+
+
+def off_difference(disabled, stage_off, step):
+    """The worst point of two off sweeps on one lattice, as an IvPoint against the I-V bound.
+
+    The disabled sweep stands as the transistor figure, because it is the one
+    that the model is written from.
+    """
+    if not disabled or set(disabled) != set(stage_off):
+        raise ValueError("the two off sweeps do not cover the same lattice points")
+    points = [IvPoint("", "", "off", index * step, disabled[index], stage_off[index])
+              for index in sorted(disabled)]
+    return worst(points)
 
 
 # ------------------------------------------------------------------------------
@@ -605,7 +629,7 @@ def check_range(model):
 
 def state_rows(model, state):
     """Row voltages, as pad voltages, of the tables that carry current in a state."""
-    keys = {"pullup": ("pullup",), "pulldown": ("pulldown",), "off": ()}[state]
+    keys = {"pullup": ("pullup",), "pulldown": ("pulldown",)}.get(state, ())
     rows = [model.tables["gnd_clamp"][0], model.iovdd - model.tables["power_clamp"][0]]
     for key in keys:
         x = model.tables[key][0]
@@ -636,7 +660,7 @@ class Plan:
         return jobs
 
 
-def plan(model, pad, loads, netlists, drivers, states=IV_STATES):
+def plan(model, pad, loads, netlists, drivers, states=None):
     """Jobs of one pad and column: transients at every load, I-V states and C_comp charge runs.
 
     A model whose fixture waveforms give no switching coefficients still has
@@ -652,7 +676,8 @@ def plan(model, pad, loads, netlists, drivers, states=IV_STATES):
         found.jobs += found.transients(load)
 
     low, high = check_range(model)
-    for state, (variant, _, held) in states.items():
+    states = iv_states(pad) if states is None else states
+    for state, (variant, _, _, held) in states.items():
         shifted, thirds = check_points(state_rows(model, state), low, high)
         driver = write_driver(drivers, model, held, ports)
         jobs = [iv_job(model, pad, state, netlists[pad.name, variant], "pad", shifted, thirds),
@@ -660,7 +685,7 @@ def plan(model, pad, loads, netlists, drivers, states=IV_STATES):
         found.jobs += jobs
         found.iv[state] = (jobs[0].name, jobs[1].name)
 
-    variant = "full" if pad.enable else "stage_off"
+    variant = off_variant(pad)
     for share in CAP_BIAS:
         job = cap_job(model, pad, netlists[pad.name, variant], share)
         found.jobs.append(job)
@@ -728,15 +753,19 @@ def judge(found, results):
     return replay, traces
 
 
-def replay(runner, models, pads, loads, netlists):
+def replay(runner, models, pads, loads, netlists, states=None):
     """Replay every column model; returns Replay results and the waveforms by (pad, column, load).
 
     Drivers are written to replay/drivers of the runner's folder, so a run
     folder and a playback folder of the same layout give the same decks and
-    share cached results.
+    share cached results. states narrows the I-V check to the named states.
     """
     drivers = runner.root / "replay" / "drivers"
-    plans = [plan(model, pads[model.pad], loads, netlists, drivers) for model in models]
+    plans = []
+    for model in models:
+        pad = pads[model.pad]
+        chosen = None if states is None else {k: v for k, v in iv_states(pad).items() if k in states}
+        plans.append(plan(model, pad, loads, netlists, drivers, chosen))
     results = runner.run([job for found in plans for job in found.jobs])
 
     # loads whose transistor edge needs a longer window run again with one
@@ -773,7 +802,7 @@ def report_lines(results):
                          f"model {item.model * 1e12:9.1f} ps  error {item.percent:+6.2f}% "
                          f"({item.error * 1e12:+7.1f} ps)  bound {item.allowed * 1e12:6.1f} ps  "
                          f"{'pass' if item.passed else 'FAIL'}")
-        for state in IV_STATES:
+        for state in dict.fromkeys(p.state for p in result.iv):
             points = [p for p in result.iv if p.state == state]
             item = worst(points)
             if item is None:
@@ -828,9 +857,11 @@ UNSIGNED = "failed_replay.ibs"
 
 
 def netlist_paths(folder, pads):
+    from .pads import PADS
+
     paths = {}
     for pad in pads:
-        for variant in ("full", "stage_off"):
+        for variant in dict.fromkeys(("full", off_variant(PADS[pad]))):
             path = Path(folder) / (f"{pad}.sp" if variant == "full" else f"{pad}.{variant}.sp")
             if not path.is_file():
                 raise InputError(f"netlist missing: {path}")
@@ -885,6 +916,8 @@ def main(argv):
     parser.add_argument("--pad", required=True)
     parser.add_argument("--load", action="append", help="load specification; repeat for several")
     parser.add_argument("--column", default="typ,min,max")
+    parser.add_argument("--state", choices=("all", HIGH_Z), default="all",
+                        help=f"{HIGH_Z}: only the I-V points and C_comp of a pad with c2p_en low")
     parser.add_argument("--netlists", help="folder of pad netlists to replay against (default RUN/netlists)")
     parser.add_argument("--out", help="work folder (default RUN, or RUN/playback with --netlists)")
     parser.add_argument("--jobs", type=int, default=2)
@@ -904,7 +937,16 @@ def main(argv):
             raise InputError("no column given")
         if args.jobs < 1:
             raise InputError("--jobs must be at least 1")
+        states = None
+        if args.state == HIGH_Z:
+            if not PADS[args.pad].enable:
+                raise InputError(f"{args.pad} has no enable, so it has no {HIGH_Z} state")
+            if args.load:
+                raise InputError(f"--load {args.load[0]} needs a driven edge, and in {HIGH_Z} "
+                                 f"(c2p_en low) {args.pad} drives none; give --state all with a load")
+            states = {HIGH_Z}
         loads = [parse(spec) for spec in args.load] if args.load else default_loads()
+        loads = [] if states else loads
         models = models_of(run, args.pad, columns)
         netlists = netlist_paths(Path(args.netlists) if args.netlists else run / "netlists", [args.pad])
         kit = Kit()
@@ -918,7 +960,7 @@ def main(argv):
     try:
         runner = Runner(folder, kit.spiceinit, workers=args.jobs, cache=Cache.from_environment(),
                         kit_root=kit.root, version=version, progress=sys.stderr.isatty())
-        results, traces = replay(runner, models, PADS, loads, netlists)
+        results, traces = replay(runner, models, PADS, loads, netlists, states)
     except InputError as error:
         print(f"playback: error: {error}", file=sys.stderr)
         return 2

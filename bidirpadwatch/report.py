@@ -2,7 +2,7 @@
 # report.py   short run report in Markdown
 # ==============================================================================
 
-from .liberty.characterize import QUANTITIES, TABLES
+from .liberty.characterize import ARC_KINDS, QUANTITIES, TABLES, arc_kinds
 from .playback import worst
 
 
@@ -124,18 +124,21 @@ def write_report(out, name, pads, corners, columns, models, grids, missed, manif
     lines += ["## Liberty", "",
               "Worst bilinear interpolation error at the cell centres of each table, as a share of "
               "the larger of 5% and 2 ps, and the grid that was written.", "",
-              "| Pad | Corner | Grid | " + " | ".join(TABLES[q] for q in QUANTITIES) + " | Written |",
-              "|---|---|---|" + "---|" * len(QUANTITIES) + "---|"]
+              "| Pad | Corner | Arc | Grid | " + " | ".join(TABLES[q] for q in QUANTITIES) + " | Written |",
+              "|---|---|---|---|" + "---|" * len(QUANTITIES) + "---|"]
     for corner in corners:
         for pad in pads:
-            arcs = grids[pad.name, corner.name]
-            cells = []
-            for quantity in QUANTITIES:
-                error, allowed, _ = arcs.worst[quantity]
-                cells.append(f"{error / (allowed / 0.5):.1%}")
-            written = "no" if (pad.name, corner.name) in missed else "yes"
-            lines.append(f"| {pad.name} | {corner.name} | {len(arcs.slews)}x{len(arcs.loads)} | "
-                         + " | ".join(cells) + f" | {written} |")
+            for kind in arc_kinds(pad):
+                arcs = grids[pad.name, corner.name, kind]
+                cells = []
+                for quantity in QUANTITIES:
+                    error, allowed, _ = arcs.worst[quantity]
+                    cells.append(f"{error / (allowed / 0.5):.1%}")
+                written = "no" if (pad.name, corner.name) in missed else "yes"
+                related, timing_type, _ = ARC_KINDS[kind]
+                grid = f"{len(arcs.slews)}" if kind == "disable" else f"{len(arcs.slews)}x{len(arcs.loads)}"
+                lines.append(f"| {pad.name} | {corner.name} | {related} {timing_type} | {grid} | "
+                             + " | ".join(cells) + f" | {written} |")
     lines.append("")
     for (pad, corner), text in missed.items():
         lines += [f"{pad} at {corner} is left out of its library: {text}.", ""]

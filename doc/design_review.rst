@@ -35,10 +35,13 @@ outside the project, are not repeated here.
      - ``tests/test_iv_method.py`` (each driver state adds up to its sweep,
        clamp current counted once, a zero clamp current is a named error).
        The ESD share of every extract run, in its report and in the IBIS
-       file. The replay of the stage-off state by every extract. The
-       high-impedance state and the clamp fault come with the three-state
-       pads: ``bidirpadwatch:pad:sg13g2_IOPadTriOut16mA``,
-       ``bidirpadwatch:fault:clamp-subtracted-twice``.
+       file. The replay of the driver-off state by every extract, in high
+       impedance (c2p_en low) for the three-state pads.
+       ``tests/test_high_impedance.py``: the sweep of sg13g2_IOPadTriOut16mA
+       disabled through c2p_en equals the sweep of its stage-off variant at
+       typ within the I-V bound, worst difference 0.1 nA at -2.080 V against
+       a bound of 0.82 mA (run of that test on this landing's tree). The
+       [[fault]] entry ``clamp_subtracted_twice`` on sg13g2_IOPadTriOut4mA.
    * - R2
      - sg13g2_IOPadOut16mA through a 1 ns line into sg13g2_IOPadIn. The
        receiver trips well below the Liberty arc's 50% point, so a path
@@ -330,7 +333,82 @@ and fixed at their cause.
      - A progress bar on a terminal, and none in a log.
      - ``tests/test_jobs.py``.
 
-3 Planted faults
+3 Findings on the three-state pads
+=================================
+
+The three-state pads were extracted at three corners by the full run of the
+README, section 5, and the CI sample with sg13g2_IOPadTriOut16mA was signed
+off. The cases below were found there and fixed at their cause, or stand on
+``signoff/pending`` with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - ``signoff``'s logic check pulls a pad in high impedance through 8.8 uS
+       for 28 ns, sized for a load of a few fF. The pad's own 0.16 pF reaches
+       only 2.695 V and 0.609 V at typ, so the check fails every corner of
+       sg13g2_IOPadTriOut16mA. A longer step_ns lowers the conductance with
+       the window.
+     - medium
+     - None in the design. The item stands in ``signoff/pending`` as a
+       ``tool:`` row, and the three-state function is checked by the
+       project.
+     - ``tests/test_high_impedance.py``: pad against a 10 kohm pull to each
+       rail, for both levels of c2p and c2p_en, at typ.
+   * - T2
+     - The kit's three_state_disable transition tables equal its delay
+       tables entry by entry. Compared with the written transition (the
+       driver current's fall from 90% to 10%), they put the disable median of
+       sg13g2_IOPadTriOut16mA at typ at 34%.
+     - medium
+     - A kit transition table equal to its delay table holds no transition,
+       so ``kitcompare`` does not compare it and says so on the line. The
+       disable delays are compared.
+     - ``tests/test_kitcompare.py``, and the disable lines of
+       ``kitcompare`` in CI.
+   * - T3
+     - OpenSTA warns on a three_state_disable arc without transition
+       tables.
+     - low
+     - The disable transition is written as the driver current's fall from
+       90% to 10%, on the same one-axis template as the delay.
+     - OpenSTA's read in ``signoff``'s liberty check on every CI run, and
+       ``tests/test_disable_arc.py`` (delay and transition against a second
+       ngspice run).
+   * - T4
+     - sg13g2_IOPadTriOut16mA shares the output stage of
+       sg13g2_IOPadOut16mA and misses replay in its max column (-6.2% into
+       300 ohm, falling). The 30 mA pads miss in every column (-7.6% to
+       -10.0%). A clamp fault planted on sg13g2_IOPadTriOut16mA would fail on
+       a clean copy.
+     - high
+     - The models stay out of the signed file under R12, with presence rows.
+       The clamp fault runs on sg13g2_IOPadTriOut4mA, whose replay passes and
+       whose off stage carries 9.4 mA at -3.3 V, typ.
+     - The presence rows of ``signoff/pending`` (figures of the full run),
+       and the [[fault]] entry ``clamp_subtracted_twice``.
+   * - T5
+     - At slow the fall transition of the 30 mA pads is over
+       default_max_transition at the first load and rises slowly, so the
+       extrapolated max_capacitance fell below zero and stopped the writer.
+     - medium
+     - Zero is written, with a comment, because no load meets the limit.
+     - ``tests/test_liberty.py``.
+   * - T6
+     - A run of four pads stopped in the IBIS writer, because the command in
+       [Notes] held a word longer than a line.
+     - low
+     - Such a word is cut after its commas, then at the line width.
+     - ``tests/test_ibis_write.py``.
+
+4 Planted faults
 ================
 
 Each fault below is a patch under ``tests/faults/`` that ``signoff`` applies

@@ -37,21 +37,29 @@ def header():
 
 def test_read_back_in_farads(header):
     cells = capcheck.written_capacitance(CASES / "two_cells.lib", header)
-    assert cells["sg13g2_IOPadOut4mA"] == pytest.approx(
+    assert cells["sg13g2_IOPadOut4mA", "c2p"] == pytest.approx(
         {"capacitance": 40e-15, "rise_capacitance": 39e-15, "fall_capacitance": 41e-15})
-    assert cells["sg13g2_IOPadOut16mA"]["capacitance"] == pytest.approx(42e-15)
+    assert cells["sg13g2_IOPadOut16mA", "c2p"]["capacitance"] == pytest.approx(42e-15)
 
 
-@pytest.mark.parametrize("case", ["no_fall.lib", "no_c2p.lib", "garbled.lib", "absent.lib"])
+def test_three_state_pad_reads_every_pin(header):
+    cells = capcheck.written_capacitance(CASES / "three_state.lib", header)
+    assert set(cells) == {("sg13g2_IOPadTriOut16mA", pin) for pin in ("c2p", "c2p_en", "pad")}
+    assert cells["sg13g2_IOPadTriOut16mA", "pad"]["capacitance"] == pytest.approx(160e-15)
+    assert cells["sg13g2_IOPadTriOut16mA", "c2p_en"]["fall_capacitance"] == pytest.approx(28e-15)
+
+
+@pytest.mark.parametrize("case", ["no_fall.lib", "no_c2p.lib", "garbled.lib", "absent.lib",
+                                  "three_state_no_pad_capacitance.lib", "unknown_cell.lib"])
 def test_bad_library_fails(header, case):
     with pytest.raises(InputError):
         capcheck.written_capacitance(CASES / case, header)
 
 
 def test_compare_flags_each_figure_and_missing_run():
-    written = {"a": {"capacitance": 40 * FF, "rise_capacitance": 80 * FF}}
-    rows = capcheck.compare(written, {"a": {"capacitance": 40 * FF, "rise_capacitance": 40 * FF}})
-    assert [r[4] for r in rows] == [True, False]
+    written = {("a", "pad"): {"capacitance": 40 * FF, "rise_capacitance": 80 * FF}}
+    rows = capcheck.compare(written, {("a", "pad"): {"capacitance": 40 * FF, "rise_capacitance": 40 * FF}})
+    assert [r[-1] for r in rows] == [True, False]
     with pytest.raises(InputError):
         capcheck.compare(written, {})
 
@@ -81,3 +89,21 @@ def test_written_value_twice_too_large_fails(tmp_path):
     doubled = text.replace("capacitance : 0.0402", "capacitance : 0.0804")
     (run / "liberty" / "bidirpadwatch_typ_1p2V_3p3V_25C.lib").write_text(doubled)
     assert capcheck.main([str(run)]) == 1
+
+
+@pytest.mark.spice
+def test_three_state_pad_capacitance_doubled_fails(tmp_path):
+    """The pad pin of a three-state pad, measured with the driver off, doubled in the library."""
+    run = tmp_path / "run"
+    (run / "liberty").mkdir(parents=True)
+    (run / "manifest.json").write_text(json.dumps({"corners": ["typ"]}))
+    from bidirpadwatch import netlist
+    netlist.build(Kit(), ["sg13g2_IOPadTriOut16mA"], run / "netlists", variants=("full",))
+    text = (CASES / "three_state.lib").read_text()
+    library = run / "liberty" / "bidirpadwatch_typ_1p2V_3p3V_25C.lib"
+    library.write_text(text)
+    status = capcheck.main([str(run)])
+    doubled = text.replace("capacitance : 0.16;", "capacitance : 0.32;")
+    assert doubled != text
+    library.write_text(doubled)
+    assert (status, capcheck.main([str(run)])) == (0, 1)

@@ -93,6 +93,18 @@ def test_pad_not_built(bench, capsys, pad):
     assert all(name in message for name in BUILT)
 
 
+@pytest.mark.parametrize("pad", BUILT)
+def test_built_pad_accepted(tmp_path, pad):
+    pads, corners, out, _, _ = extract.parse_request(pad, "typ", tmp_path / "out")
+    assert (pads, corners, out) == ([pad], ["typ"], tmp_path / "out")
+
+
+def test_three_state_pads_built_and_the_receivers_not():
+    assert {name for name in BUILT if PADS[name].enable} == {
+        "sg13g2_IOPadTriOut4mA", "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadTriOut30mA"}
+    assert not [name for name in BUILT if PADS[name].receiver]
+
+
 def test_no_pad(bench, capsys):
     assert "no pad given" in refuse(bench, capsys, "--pad", ",", "--corners", "typ")
 

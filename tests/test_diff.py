@@ -496,3 +496,97 @@ def test_ibis_versions_differ_exit_2(tmp_path, capsys):
     status, _, err = run_main(capsys, first, second)
     assert status == 2
     assert "5.1 and 6.0" in err
+
+
+# ------------------------------------------------------------------------------
+# One-axis tables
+# ------------------------------------------------------------------------------
+
+TRISTATE = CASES / "tristate_typ.lib"
+TRI_PAD = "sg13g2_IOPadTriOut16mA"
+DISABLE_RISE = "c2p_en to pad (three_state_disable) cell_rise"
+RISE_INDEX = 'index_1 ("0.05, 0.4, 0.8, 1.5");\n          values ("1.14, 1.19, 1.25, 1.36");'
+
+
+def tristate_pair(tmp_path, first=(), second=()):
+    """Two copies of the base run holding tristate_typ.lib as their library, each with its edits."""
+    runs = pair(tmp_path)
+    for run, edits in zip(runs, (first, second)):
+        shutil.copy(TRISTATE, run / LIBERTY)
+        for old, new in edits:
+            edited(run, LIBERTY, old, new)
+    return runs
+
+
+def rise_line(index, values):
+    return (f'index_1 ("{", ".join(f"{x:g}" for x in index)}");\n'
+            f'          values ("{", ".join(repr(v) for v in values)}");')
+
+
+def test_one_axis_copies_pass(tmp_path):
+    first, second = tristate_pair(tmp_path)
+    assert found(first, second) == {}
+
+
+@pytest.mark.parametrize("factor, drifts", [(1.0101, True), (0.9899, True), (1.0099, False), (0.9901, False)])
+def test_one_axis_limit(tmp_path, factor, drifts):
+    values = (1.14, 1.19, 1.25 * factor, 1.36)
+    first, second = tristate_pair(tmp_path, second=[(RISE_INDEX, rise_line((0.05, 0.4, 0.8, 1.5), values))])
+    point = (TRI_PAD, CORNER, DISABLE_RISE, "slew 0.8")
+    for a, b, pair_values in ((first, second, (1.25, 1.25 * factor)), (second, first, (1.25 * factor, 1.25))):
+        result = found(a, b)
+        assert set(result) == ({point} if drifts else set())
+        if drifts:
+            assert result[point] == pytest.approx(pair_values, rel=1e-12)
+
+
+def test_one_axis_points_moved_on_the_same_line(tmp_path):
+    # slew 0.1 in the first interval of one run, slew 1.2 in the last interval of the other
+    first_values = (1.14, between(0.1, 0.05, 0.4, 1.14, 1.19), 1.19, 1.25, 1.36)
+    second_values = (1.14, 1.19, 1.25, between(1.2, 0.8, 1.5, 1.25, 1.36), 1.36)
+    first, second = tristate_pair(tmp_path, [(RISE_INDEX, rise_line((0.05, 0.1, 0.4, 0.8, 1.5), first_values))],
+                                  [(RISE_INDEX, rise_line((0.05, 0.4, 0.8, 1.2, 1.5), second_values))])
+    assert found(first, second) == {}
+    assert found(second, first) == {}
+
+
+def test_one_axis_point_off_the_line(tmp_path):
+    expected = between(1.2, 0.8, 1.5, 1.25, 1.36)
+    values = (1.14, 1.19, 1.25, expected * 1.012, 1.36)
+    first, second = tristate_pair(tmp_path, second=[(RISE_INDEX, rise_line((0.05, 0.4, 0.8, 1.2, 1.5), values))])
+    point = (TRI_PAD, CORNER, DISABLE_RISE, "slew 1.2")
+    assert found(first, second) == {point: (pytest.approx(expected, rel=1e-12), pytest.approx(expected * 1.012))}
+
+
+def test_one_axis_range_changed(tmp_path):
+    first, second = tristate_pair(tmp_path, second=[(RISE_INDEX, rise_line((0.05, 0.4, 0.8, 1.6),
+                                                                           (1.14, 1.19, 1.25, 1.36)))])
+    drifts = found(first, second)
+    assert drifts[TRI_PAD, CORNER, DISABLE_RISE, "index_1 range"] == ("0.05 to 1.5", "0.05 to 1.6")
+
+
+def test_axes_changed_is_a_drift(tmp_path, capsys):
+    two_axis = ('cell_rise (delay_template_2x3) {\n          index_1 ("0.05, 1.5");\n'
+                '          index_2 ("1, 10");\n          values ("1.14, 1.15", "1.36, 1.37");')
+    old = "cell_rise (TriOut16mA_disable_4) {\n          " + RISE_INDEX
+    first, second = tristate_pair(tmp_path, second=[(old, two_axis)])
+    point = (TRI_PAD, CORNER, DISABLE_RISE, "axes")
+    assert found(first, second) == {point: ("slew", "slew and load")}
+    assert found(second, first) == {point: ("slew and load", "slew")}
+
+    status, out, err = run_main(capsys, first, second)
+    assert (status, err) == (1, "")
+    assert f"drift {TRI_PAD} {CORNER} {DISABLE_RISE} at axes: slew -> slew and load, tolerance same axes" in out
+
+
+@pytest.mark.parametrize("old, new", [
+    ('values ("1.14, 1.19, 1.25, 1.36");', 'values ("1.14, 1.19, 1.25");'),
+    ('values ("1.14, 1.19, 1.25, 1.36");', 'values ("1.14, 1.1x9, 1.25, 1.36");'),
+    ("variable_1 : input_net_transition;\n    index_1", "variable_1 : input_transition;\n    index_1"),
+    (RISE_INDEX, rise_line((0.4, 0.05, 0.8, 1.5), (1.14, 1.19, 1.25, 1.36))),
+], ids=["values short", "letter", "wrong variable", "index falls"])
+def test_garbled_one_axis_exits_2(tmp_path, capsys, old, new):
+    first, second = tristate_pair(tmp_path, second=[(old, new)])
+    status, out, err = run_main(capsys, first, second)
+    assert (status, out) == (2, "")
+    assert err.startswith("diff: error: ") and str(second / LIBERTY) in err

@@ -12,6 +12,7 @@ from bidirpadwatch import extract
 from bidirpadwatch.cli import main
 from bidirpadwatch.corners import CORNERS
 from bidirpadwatch.errors import SimulationError
+from bidirpadwatch.kit import Kit
 from bidirpadwatch.liberty import characterize as lib
 from bidirpadwatch.pads import PADS
 
@@ -78,20 +79,43 @@ def kinked_delay(slew, load):
     return 0.5 + 0.2 * slew + (2.0 if load > 1.3 else 0.0)
 
 
-class Bench:
-    """Runs nothing: every job returns the measures of a delay function of slew and load."""
+def curved_disable(slew):
+    return 0.3 + 0.4 * slew ** 2
 
-    def __init__(self, delay):
+
+def kinked_disable(slew):
+    return 0.3 + (0.5 if slew > 0.13 else 0.0)
+
+
+class Bench:
+    """Runs nothing: every job returns the measures of a delay function of slew and load.
+
+    Disable runs take their delay from a function of slew alone. The pullup
+    gives the fall edge a larger delay and its own offset, so a swapped pair of
+    edges or a worst tied between them would show.
+    """
+
+    def __init__(self, delay, disable=curved_disable):
         self.delay = delay
+        self.disable = disable
         self.batches = []
 
     def measures(self, job):
         slew = job.values["slew"] / HEADER.time
+        if job.deck == "disable_arc.sp":
+            pulldown = job.values["state"] == "pulldown"
+            delay = self.disable(slew) if pulldown else 1.2 * self.disable(slew) + 0.1
+            current = 1e-2 if pulldown else -1.4e-2
+            return {"i_on": current, "delay": delay * HEADER.time, "fade": (0.05 + 0.01 * slew) * HEADER.time,
+                    "i_end": 1e-3 * current}
         load = job.values["load"] / HEADER.capacitance
         delay = self.delay(slew, load) * HEADER.time
         slew_out = (0.3 + 0.6 * load + 0.01 * slew) * HEADER.time
-        return {"delay_rise": delay, "slew_rise": slew_out, "delay_fall": 1.1 * delay,
-                "slew_fall": 0.9 * slew_out, "settled_high": 3.0, "settled_low": 0.0}
+        measures = {"delay_rise": delay, "slew_rise": slew_out, "delay_fall": 1.1 * delay,
+                    "slew_fall": 0.9 * slew_out, "settled_high": 3.0, "settled_low": 0.0}
+        if job.deck == "enable_arc.sp":
+            measures.update(start_low=0.0, start_high=3.0)
+        return measures
 
     def run(self, jobs):
         self.batches.append([job.name for job in jobs])
@@ -99,25 +123,39 @@ class Bench:
                 for job in jobs}
 
 
-def liberty(tmp_path, delay):
+# Charge per pin, and the pad's level in each leakage state where it floats
+CHARGE = {"c2p": (2.0e-15, -2.1e-15), "c2p_en": (2.6e-15, -2.7e-15), "pad": (2.4e-12, -2.55e-12)}
+FLOATING = 1.4
+
+
+def run_liberty(tmp_path, pad, bench):
     lef = tmp_path / "io.lef"
-    lef.write_text(f"MACRO {PAD.name}\n  SIZE 80 BY 180 ;\nEND {PAD.name}\n")
+    lef.write_text(f"MACRO {pad.name}\n  SIZE 80 BY 180 ;\nEND {pad.name}\n")
     kit = SimpleNamespace(io_lef=lef)
-    netlists = {(PAD.name, "full"): tmp_path / "full.sp"}
-    keys = [(PAD, CORNER)]
-    grids = {(PAD.name, CORNER.name): lib.Arcs([0.1, 1.0], [0.2, 2.0])}
+    netlists = {(pad.name, "full"): tmp_path / "full.sp"}
+    keys = [(pad, CORNER)]
+    grids = {(pad.name, CORNER.name, kind): lib.Arcs([0.1, 1.0], [None] if kind == "disable" else [0.2, 2.0])
+             for kind in lib.arc_kinds(pad)}
     plan = ({CORNER.name: HEADER}, keys, grids)
-    bench = Bench(delay)
     results = bench.run(extract.liberty_first_jobs(*plan, netlists)[:2])
-    results[f"{PAD.short}.pincap.{CORNER.name}"] = SimpleNamespace(
-        measures={"q_rise": 2.0e-15, "q_fall": -2.1e-15}, folder="jobs/pincap")
-    for index, (_, level) in enumerate(lib.LEAK_STATES):
-        results[f"{PAD.short}.leak.{CORNER.name}.{index}"] = SimpleNamespace(
-            measures={"p_vdd": 1e-11, "p_iovdd": 2e-10, "v_pad": level * 3.0}, folder="jobs/leak")
+    for pin in lib.cap_pins(pad):
+        job = lib.cap_job(pad, CORNER, HEADER, netlists[pad.name, "full"], pin=pin)
+        results[job.name] = SimpleNamespace(measures=dict(zip(("q_rise", "q_fall"), CHARGE[pin])),
+                                            folder="jobs/pincap")
+    for index, (_, _, _, level) in enumerate(lib.leak_states(pad)):
+        results[f"{pad.short}.leak.{CORNER.name}.{index}"] = SimpleNamespace(
+            measures={"p_vdd": 1e-11, "p_iovdd": 2e-10, "v_pad": FLOATING if level is None else level * 3.0},
+            folder="jobs/leak")
     bench.batches.clear()
-    libraries, grids, missed, count = extract.extract_liberty(bench, kit, [PAD], [CORNER], netlists,
+    libraries, grids, missed, count = extract.extract_liberty(bench, kit, [pad], [CORNER], netlists,
                                                               plan, results)
-    return libraries, grids[PAD.name, CORNER.name], missed, bench
+    return libraries, grids, missed
+
+
+def liberty(tmp_path, delay):
+    bench = Bench(delay)
+    libraries, grids, missed = run_liberty(tmp_path, PAD, bench)
+    return libraries, grids[PAD.name, CORNER.name, "c2p"], missed, bench
 
 
 def test_bilinear_pad_needs_no_refinement(tmp_path):
@@ -143,8 +181,77 @@ def test_kinked_pad_is_left_out_with_its_error(tmp_path):
     assert len(bench.batches) == lib.ROUNDS + 1
     assert libraries[CORNER.name][1] == []
     text = missed[PAD.name, CORNER.name]
-    assert "cell_fall misses by" in text and " ps between grid points" in text
+    assert text.startswith("c2p to pad combinational cell_fall misses by") and " ps between grid points" in text
     assert f"after {lib.ROUNDS} refinements" in text
+
+
+TRI_PAD = PADS["sg13g2_IOPadTriOut16mA"]
+
+
+def test_plan_grid_per_arc_kind():
+    _, keys, grids = extract.liberty_plan(Kit(), [PAD, TRI_PAD], [CORNERS["typ"]])
+    assert keys == [(PAD, CORNERS["typ"]), (TRI_PAD, CORNERS["typ"])]
+    assert sorted(grids) == sorted([(PAD.name, "typ", "c2p")] +
+                                   [(TRI_PAD.name, "typ", kind) for kind in ("c2p", "enable", "disable")])
+    slews = [0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5]
+    for (name, _, kind), arcs in grids.items():
+        assert arcs.slews == slews, (name, kind)
+        assert arcs.loads == ([None] if kind == "disable" else [1.0, 2.0, 3.0, 4.0, 7.0, 10.0]), (name, kind)
+        assert (arcs.points, arcs.centres) == ({}, {})
+
+
+def test_three_state_pad_refines_disable_on_slew_alone(tmp_path):
+    bench = Bench(bilinear_delay, curved_disable)
+    libraries, grids, missed = run_liberty(tmp_path, TRI_PAD, bench)
+    assert missed == {}
+    assert len(bench.batches) == 3
+    for kind in ("c2p", "enable"):
+        arcs = grids[TRI_PAD.name, CORNER.name, kind]
+        assert (arcs.slews, arcs.loads) == ([0.1, 1.0], [0.2, 2.0]), kind
+    assert any(".enable." in name for name in bench.batches[0])
+
+    disable = grids[TRI_PAD.name, CORNER.name, "disable"]
+    assert disable.loads == [None]
+    assert len(disable.slews) > 2 and (disable.slews[0], disable.slews[-1]) == (0.1, 1.0)
+    assert sorted(slew for slew, _ in disable.points) == disable.slews
+    for (slew, load), values in disable.points.items():
+        assert load is None
+        assert values["delay_rise"] == pytest.approx(curved_disable(slew), rel=1e-9)
+        assert values["delay_fall"] == pytest.approx(1.2 * curved_disable(slew) + 0.1, rel=1e-9)
+        assert values["slew_rise"] == values["slew_fall"] == pytest.approx(0.05 + 0.01 * slew, rel=1e-9)
+
+
+def test_three_state_cell_carries_every_arc_and_pin(tmp_path):
+    libraries, grids, _ = run_liberty(tmp_path, TRI_PAD, Bench(bilinear_delay, curved_disable))
+    cell, = libraries[CORNER.name][1]
+    assert cell["pad"] == TRI_PAD
+    assert list(cell["arcs"]) == ["c2p", "enable", "disable"]
+    for kind, arcs in cell["arcs"].items():
+        assert arcs is grids[TRI_PAD.name, CORNER.name, kind]
+    assert sorted(cell["capacitance"]) == ["c2p", "c2p_en", "pad"]
+
+    # the pad swings iovdd (3.0 V here) and the core pins vdd (1.08 V)
+    for pin, swing in (("c2p", 1.08), ("c2p_en", 1.08), ("pad", 3.0)):
+        rise, fall = CHARGE[pin]
+        assert cell["capacitance"][pin]["rise"] == pytest.approx(rise / swing / 1e-12, rel=1e-12), pin
+        assert cell["capacitance"][pin]["fall"] == pytest.approx(-fall / swing / 1e-12, rel=1e-12), pin
+    assert [when for when, _ in cell["leakage"]] == [state[0] for state in lib.LEAK_STATES_ENABLE]
+
+
+def test_three_state_pad_left_out_for_its_disable_arc(tmp_path):
+    bench = Bench(bilinear_delay, kinked_disable)
+    libraries, grids, missed = run_liberty(tmp_path, TRI_PAD, bench)
+    assert len(bench.batches) == lib.ROUNDS + 1
+    assert libraries[CORNER.name][1] == []
+    assert list(missed) == [(TRI_PAD.name, CORNER.name)]
+    text = missed[TRI_PAD.name, CORNER.name]
+    assert text.startswith("c2p_en to pad three_state_disable cell_rise misses by ")
+    assert "load" not in text and f"after {lib.ROUNDS} refinements" in text
+    slew = float(text.split(" at slew ")[1].split(",")[0])
+    assert 0.1 < slew < 0.13 + (1.0 - 0.1) / 2 ** lib.ROUNDS
+
+    # the arcs that passed are kept unrefined
+    assert grids[TRI_PAD.name, CORNER.name, "c2p"].slews == [0.1, 1.0]
 
 
 # ------------------------------------------------------------------------------

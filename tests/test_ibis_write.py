@@ -11,7 +11,7 @@ import pytest
 from bidirpadwatch.corners import COLUMNS, CORNERS
 from bidirpadwatch.extract import write_ibis
 from bidirpadwatch.ibis.method import VT_TOLERANCE, Table
-from bidirpadwatch.ibis.write import LINE_LIMIT, Writer, si
+from bidirpadwatch.ibis.write import LINE_LIMIT, Writer, _wrap, si
 from bidirpadwatch.pads import PADS
 
 PAD = PADS["sg13g2_IOPadOut16mA"]
@@ -289,3 +289,72 @@ def test_ramp_cells_stay_apart_at_full_width(tmp_path):
         for text in row[1:]:
             dv, dt = text.split("/")
             assert float(dv) > 0 and number(dt) > 0
+
+
+# ------------------------------------------------------------------------------
+# Enable and wrapping
+# ------------------------------------------------------------------------------
+
+def model_lines(model_type):
+    out = writer()
+    start = len(out.lines)
+    values = {c: 1.0 for c in ORDER}
+    out.model("m", model_type, ORDER, {c: 3e-13 for c in ORDER}, values, values,
+              [("[Pullup Reference]", values)])
+    return out.lines[start:]
+
+
+@pytest.mark.parametrize("model_type, enabled", [
+    ("Output", False), ("3-state", True), ("I/O", True), ("Input", False),
+])
+def test_enable_line_by_model_type(model_type, enabled):
+    lines = model_lines(model_type)
+    enable = [line for line in lines if line.split()[:1] == ["Enable"]]
+    if enabled:
+        assert enable == ["Enable         Active-High"]
+        assert lines.index(enable[0]) == [line.split()[:1] for line in lines].index(["Polarity"]) + 1
+    else:
+        assert enable == []
+
+
+def test_enable_written_for_the_three_state_model_alone(tmp_path):
+    path = tmp_path / "bidirpadwatch.ibs"
+    tri = PADS["sg13g2_IOPadTriOut16mA"]
+    columns = [COLUMNS[c] for c in ORDER]
+    write_ibis(path, [PAD, tri], columns, {PAD.name: model(ORDER), tri.name: model(ORDER)}, ["Made by: test"])
+    found = {}
+    for keyword, rest, lines in sections(path.read_text()):
+        if keyword == "[Model]":
+            found[rest] = {line.split()[0]: line.split()[1:] for line in lines if line.strip()}
+    assert found[PAD.name]["Model_type"] == ["Output"] and "Enable" not in found[PAD.name]
+    assert found[tri.name]["Model_type"] == ["3-state"] and found[tri.name]["Enable"] == ["Active-High"]
+
+
+WIDTH = LINE_LIMIT - 2
+
+
+@pytest.mark.parametrize("length, cuts", [
+    (WIDTH, ()), (WIDTH + 1, (WIDTH,)), (2 * WIDTH, (WIDTH,)), (2 * WIDTH + 1, (WIDTH, 2 * WIDTH)),
+])
+def test_wrap_cuts_a_long_word_at_the_width(length, cuts):
+    word = "".join(str(n % 10) for n in range(length))
+    pieces = [word[a:b] for a, b in zip((0,) + cuts, cuts + (length,))]
+    expected = ["before"] + pieces + ["after"]
+    if len(pieces[-1]) + len(" after") <= WIDTH:
+        expected[-2:] = [f"{pieces[-1]} after"]
+    assert _wrap(f"before {word} after", WIDTH) == expected
+
+
+def test_wrap_cuts_a_long_word_after_its_commas():
+    parts = [f"sg13g2_IOPad{name}:{'x' * 20}" for name in ("Out4mA", "Out16mA", "TriOut4mA", "TriOut16mA")]
+    word = ",".join(parts)
+    assert len(word) > WIDTH and all(len(part) < WIDTH for part in parts)
+    lines = _wrap(word, WIDTH)
+    assert all(len(line) <= WIDTH for line in lines)
+    assert " ".join(lines) == ", ".join(parts)
+    assert all(line.endswith(",") for line in lines[:-1])
+
+
+def test_long_word_in_the_notes_is_wrapped():
+    out = Writer("bidirpadwatch.ibs", "2000-01-01", "test source", ["sha256:" + "0123456789abcdef" * 8])
+    assert all(len(line) <= LINE_LIMIT for line in out.text().splitlines())

@@ -11,7 +11,8 @@ import pytest
 
 from bidirpadwatch.corners import CORNERS
 from bidirpadwatch.errors import InputError
-from bidirpadwatch.kitcompare import MEDIAN_LIMIT_PERCENT, TABLES, bilinear, compare, figures, main, read_pair
+from bidirpadwatch.kitcompare import (MEDIAN_LIMIT_PERCENT, TABLES, Table, bilinear, compare, figures, linear, main,
+                                      read_pair)
 
 CASES = Path(__file__).parent / "cases" / "kitcompare"
 KIT = CASES / "kit_typ.lib"
@@ -196,6 +197,59 @@ def test_bilinear_rejects_bad_tables(index_1, index_2, values):
         bilinear(np.array(index_1), np.array(index_2), np.array(values), 0.2, 2.0)
 
 
+LINE_INDEX = (0.05, 0.4, 0.8, 1.5)
+LINE_VALUES = (1.14, 1.19, 1.25, 1.36)
+
+
+def line_value(index, values, k, x):
+    """Linear formula on interval k, weighted by the opposite lengths."""
+    return (values[k] * (index[k + 1] - x) + values[k + 1] * (x - index[k])) / (index[k + 1] - index[k])
+
+
+def test_line_values_differ():
+    assert len(set(LINE_VALUES)) == len(LINE_VALUES)
+
+
+@pytest.mark.parametrize("x, k", [
+    (0.1, 0), (0.63, 1), (1.2, 2), (1.5, 2), (0.4, 1), (0.05, 0),
+], ids=["off-grid first interval", "off-grid middle interval", "off-grid last interval", "last point",
+        "inner grid point", "first point"])
+def test_linear_between_points(x, k):
+    expected = line_value(LINE_INDEX, LINE_VALUES, k, x)
+    assert linear(np.array(LINE_INDEX), np.array(LINE_VALUES), x) == pytest.approx(expected, rel=1e-12)
+
+
+def test_one_axis_table_ignores_the_load():
+    table = Table(np.array(LINE_INDEX), None, np.array(LINE_VALUES))
+    expected = line_value(LINE_INDEX, LINE_VALUES, 2, 1.2)
+    assert table.at(1.2) == pytest.approx(expected, rel=1e-12)
+    assert table.at(1.2, 7.0) == pytest.approx(expected, rel=1e-12)
+
+
+def test_two_axis_table_needs_a_load():
+    table = Table(np.array(INDEX_1), np.array(INDEX_2), np.array(VALUES))
+    with pytest.raises(ValueError, match="needs a load"):
+        table.at(0.25)
+
+
+@pytest.mark.parametrize("x", [0.04, 1.5 + 1e-9, 0.05 - 1e-9, float("nan")])
+def test_linear_refuses_to_extrapolate(x):
+    with pytest.raises(ValueError, match="outside"):
+        linear(np.array(LINE_INDEX), np.array(LINE_VALUES), x)
+
+
+@pytest.mark.parametrize("index, values", [
+    ((0.4, 0.05, 0.8, 1.5), LINE_VALUES),
+    ((0.05, 0.4, 0.4, 1.5), LINE_VALUES),
+    (LINE_INDEX, LINE_VALUES[:3]),
+    (LINE_INDEX, (1.14, float("nan"), 1.25, 1.36)),
+    ((0.05,), (1.14,)),
+], ids=["falling index", "repeated point", "values short", "nan value", "single point"])
+def test_linear_rejects_bad_tables(index, values):
+    with pytest.raises(ValueError):
+        linear(np.array(index), np.array(values), 0.6)
+
+
 # ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
@@ -208,7 +262,7 @@ def test_equal_tables_give_zero():
     rows = compare(WRITTEN, KIT, "typ")
     assert len(rows) == 1
     row = rows[0]
-    assert (row.pad, row.corner, row.entries) == (PAD, "typ", 24)
+    assert (row.pad, row.corner, row.timing_type, row.entries) == (PAD, "typ", "combinational", 24)
     assert row.median == 0.0 and row.worst == 0.0
     assert row.passed
 
@@ -283,12 +337,24 @@ def test_pad_missing_from_kit_through_main(bench, capsys):
     assert captured.out.splitlines()[-1].startswith("kit comparison: FAIL")
 
 
-@pytest.mark.parametrize("side", ["written", "kit"])
 @pytest.mark.parametrize("name", TABLES)
-def test_missing_table(tmp_path, side, name):
-    text = without_table((WRITTEN if side == "written" else KIT).read_text(), name)
-    with pytest.raises(InputError, match=f"no {name} table"):
-        compare_text(tmp_path, **{f"{side}_text": text})
+def test_kit_table_missing(tmp_path, name):
+    text = without_table(KIT.read_text(), name)
+    with pytest.raises(InputError, match=f"no {name} table, which the written arc has"):
+        compare_text(tmp_path, kit_text=text)
+
+
+@pytest.mark.parametrize("name", TABLES)
+def test_written_table_missing_is_not_compared(tmp_path, name):
+    row, = compare_text(tmp_path, without_table(WRITTEN.read_text(), name))
+    assert row.entries == 18
+    assert row.tables == ", ".join(other for other in TABLES if other != name)
+
+
+def test_written_arc_without_delay_table(tmp_path):
+    written = without_table(without_table(WRITTEN.read_text(), "cell_rise"), "cell_fall")
+    with pytest.raises(InputError, match="no delay table"):
+        compare_text(tmp_path, written)
 
 
 def test_arc_missing_from_kit(tmp_path):
@@ -493,7 +559,7 @@ def test_figures_do_not_change_the_gate(bench, capsys):
 @pytest.mark.parametrize("old, new, message", [
     ("max_capacitance : {value};\n", "", "pin pad: no max_capacitance"),
     ("max_capacitance : {value};", "max_capacitance : 1.2x;", "not a number"),
-    ("max_capacitance : {value};", "max_capacitance : 0;", "not a positive number"),
+    ("max_capacitance : {value};", "max_capacitance : -0.1;", "not a positive number"),
     ("max_capacitance : {value};", 'max_capacitance : "1, 2";', "must be one number"),
 ], ids=["missing", "garbled", "zero", "two numbers"])
 def test_max_capacitance_refused(tmp_path, side, old, new, message):
@@ -503,6 +569,15 @@ def test_max_capacitance_refused(tmp_path, side, old, new, message):
     with pytest.raises(InputError, match=message) as caught:
         figures_of(tmp_path, **{f"{side}_text": text})
     assert f"{side} file" in str(caught.value)
+
+
+def test_max_capacitance_zero_allowed_only_in_the_written_file(tmp_path):
+    written = replaced(WRITTEN.read_text(), "max_capacitance : 1.5;", "max_capacitance : 0;")
+    found = [f for f in figures_of(tmp_path, written_text=written) if f.name.startswith("max_capacitance")]
+    assert [f.ratio for f in found] == [0.0]
+    kit = replaced(KIT.read_text(), "max_capacitance : 1.25;", "max_capacitance : 0;")
+    with pytest.raises(InputError, match="not a positive number"):
+        figures_of(tmp_path, kit_text=kit)
 
 
 def test_kit_pin_without_max_capacitance_through_main(bench, capsys):
@@ -584,3 +659,471 @@ def test_leakage_unit_differs(tmp_path):
     written = replaced(WRITTEN.read_text(), 'leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";')
     with pytest.raises(InputError, match="leakage_power_unit is 1 nw, the kit file's is 1 pw"):
         figures_of(tmp_path, written)
+
+
+# ------------------------------------------------------------------------------
+# Three-state pads
+# ------------------------------------------------------------------------------
+
+TRI_KIT = CASES / "kit_tristate.lib"
+TRI_WRITTEN = CASES / "written_tristate.lib"
+TRI_PAD = "sg13g2_IOPadTriOut16mA"
+ARC_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+ALL_TABLES = "cell_rise, cell_fall, rise_transition, fall_transition"
+
+# Tables of kit_tristate.lib on KIT_INDEX_1 by KIT_INDEX_2, which written_tristate.lib repeats
+# but for the disable arc
+TRI_VALUES = {
+    "combinational": {
+        "cell_rise":       [[1.55, 2.0, 2.65], [1.68, 2.1, 2.77]],
+        "rise_transition": [[0.51, 1.15, 2.44], [0.52, 1.16, 2.46]],
+        "cell_fall":       [[1.39, 1.73, 2.35], [1.61, 1.95, 2.57]],
+        "fall_transition": [[0.58, 1.09, 2.25], [0.6, 1.1, 2.26]],
+    },
+    "three_state_enable": {
+        "cell_rise":       [[1.57, 1.99, 2.7], [1.67, 2.11, 2.82]],
+        "rise_transition": [[0.51, 1.14, 2.43], [0.515, 1.145, 2.432]],
+        "cell_fall":       [[1.25, 1.65, 2.35], [1.33, 1.73, 2.44]],
+        "fall_transition": [[0.4, 0.99, 2.2], [0.405, 0.992, 2.198]],
+    },
+    "three_state_disable": {
+        "cell_rise":       [[1.16, 1.162, 1.165], [1.31, 1.313, 1.317]],
+        "rise_transition": [[1.16, 1.162, 1.165], [1.31, 1.313, 1.317]],
+        "cell_fall":       [[1.38, 1.383, 1.387], [1.58, 1.582, 1.585]],
+        "fall_transition": [[1.38, 1.383, 1.387], [1.58, 1.582, 1.585]],
+    },
+}
+
+# One-axis disable tables of written_tristate.lib on LINE_INDEX, and the interval of each kit slew
+DISABLE = {"cell_rise": LINE_VALUES, "cell_fall": (1.36, 1.42, 1.49, 1.66)}
+KIT_SLEW_INTERVAL = {0.1: 0, 1.2: 2}
+
+
+def in_arc(text, timing_type, edit):
+    """Text with edit applied to the timing group of one timing_type alone."""
+    middle = text.index(f"timing_type : {timing_type};")
+    start = text.rindex("      timing () {", 0, middle)
+    end = text.index("\n      }\n", middle) + 1
+    return text[:start] + edit(text[start:end]) + text[end:]
+
+
+def arc_values(text, timing_type, name, rows):
+    return in_arc(text, timing_type, lambda block: with_values(block, name, rows))
+
+
+def arc_without(text, timing_type, *names):
+    for name in names:
+        text = in_arc(text, timing_type, lambda block: without_table(block, name))
+    return text
+
+
+def one_axis_group(name, index, values):
+    return (f"        {name} (TriOut16mA_disable_4) {{\n"
+            f'          index_1 ("{", ".join(f"{x:g}" for x in index)}");\n'
+            f'          values ("{", ".join(repr(float(v)) for v in values)}");\n        }}\n')
+
+
+def with_one_axis(text, name, index, values):
+    def edit(block):
+        result, count = re.subn(rf"        {name} \(\w+\) \{{\n.*?\n        \}}\n",
+                                lambda m: one_axis_group(name, index, values), block, count=1, flags=re.S)
+        assert count == 1
+        return result
+    return in_arc(text, "three_state_disable", edit)
+
+
+def scale_arc(written, kit, timing_type, factor):
+    """Written tables of one arc at factor times the kit's. For the disable arc the kit's tables
+    are made flat in load, so that every entry misses by the same share."""
+    if timing_type != "three_state_disable":
+        for name in TABLES:
+            written = arc_values(written, timing_type, name, np.array(TRI_VALUES[timing_type][name]) * factor)
+        return written, kit
+    for name in DISABLE:
+        column = [row[0] for row in TRI_VALUES[timing_type][name]]
+        kit = arc_values(kit, timing_type, name, [[value] * len(KIT_INDEX_2) for value in column])
+        written = with_one_axis(written, name, KIT_INDEX_1, [value * factor for value in column])
+    return written, kit
+
+
+def tri_rows(tmp_path, written_text=None, kit_text=None):
+    written = tmp_path / "written.lib"
+    kit = tmp_path / "kit.lib"
+    written.write_text(TRI_WRITTEN.read_text() if written_text is None else written_text)
+    kit.write_text(TRI_KIT.read_text() if kit_text is None else kit_text)
+    return {row.timing_type: row for row in compare(written, kit, "typ")}
+
+
+def disable_entries():
+    """Error of every kit disable entry against the written one-axis table, worked out here."""
+    entries = []
+    for name in DISABLE:
+        for a, slew in enumerate(KIT_INDEX_1):
+            ours = line_value(LINE_INDEX, DISABLE[name], KIT_SLEW_INTERVAL[slew], slew)
+            for b, load in enumerate(KIT_INDEX_2):
+                kit = TRI_VALUES["three_state_disable"][name][a][b]
+                entries.append((abs(ours - kit) / kit * 100.0, name, slew, load))
+    return entries
+
+
+def test_tristate_kit_corners_differ():
+    for tables in TRI_VALUES.values():
+        for rows in tables.values():
+            assert len({rows[0][0], rows[0][-1], rows[-1][0], rows[-1][-1]}) == 4
+
+
+def test_one_row_per_arc_type():
+    rows = compare(TRI_WRITTEN, TRI_KIT, "typ")
+    assert [(row.pad, row.timing_type) for row in rows] == [(TRI_PAD, kind) for kind in ARC_TYPES]
+    assert [row.entries for row in rows] == [24, 24, 12]
+    assert [row.tables for row in rows] == [ALL_TABLES, ALL_TABLES, "cell_rise, cell_fall"]
+    assert rows[0].median == 0.0 and rows[1].median == 0.0
+    assert all(row.passed for row in rows)
+
+
+def test_one_axis_written_read_at_kit_slews():
+    entries = disable_entries()
+    worst = max(entries)
+    row = {row.timing_type: row for row in compare(TRI_WRITTEN, TRI_KIT, "typ")}["three_state_disable"]
+    assert row.entries == 12
+    assert row.median == pytest.approx(statistics.median(e[0] for e in entries), rel=1e-9)
+    assert row.worst == pytest.approx(worst[0], rel=1e-9)
+    assert (row.worst_arc, row.worst_table, row.worst_point) == ("c2p_en to pad", worst[1], (worst[2], worst[3]))
+
+
+@pytest.mark.parametrize("timing_type", ARC_TYPES)
+@pytest.mark.parametrize("factor, median, passed", [
+    (1.249, 24.9, True), (1.251, 25.1, False), (0.751, 24.9, True), (0.749, 25.1, False),
+])
+def test_arc_type_median_at_the_limit(tmp_path, timing_type, factor, median, passed):
+    baseline = {row.timing_type: row.median for row in compare(TRI_WRITTEN, TRI_KIT, "typ")}
+    rows = tri_rows(tmp_path, *scale_arc(TRI_WRITTEN.read_text(), TRI_KIT.read_text(), timing_type, factor))
+    assert rows[timing_type].median == pytest.approx(median, rel=1e-9)
+    assert rows[timing_type].passed is passed
+    for other in ARC_TYPES:
+        if other != timing_type:
+            assert rows[other].median == pytest.approx(baseline[other], rel=1e-12)
+            assert rows[other].passed
+
+
+@pytest.mark.parametrize("over", [(), ("three_state_enable",), ("three_state_disable",),
+                                  ("three_state_enable", "three_state_disable")],
+                         ids=["none", "enable", "disable", "enable and disable"])
+def test_verdict_lists_every_row_over(bench, capsys, over):
+    written, kit = TRI_WRITTEN.read_text(), TRI_KIT.read_text()
+    for timing_type in ARC_TYPES:
+        written, kit = scale_arc(written, kit, timing_type, 1.251 if timing_type in over else 1.249)
+    bench.place(written=written, kit=kit)
+    assert bench.main() == (1 if over else 0)
+
+    lines = capsys.readouterr().out.splitlines()
+    rows = [line.split() for line in lines if line.split()[:1] == [TRI_PAD] and "median" in line]
+    assert [row[2] for row in rows] == list(ARC_TYPES)
+    for row in rows:
+        assert row[row.index("median") + 1] == ("25.10%" if row[2] in over else "24.90%")
+        assert ("FAIL" if row[2] in over else "pass") in row
+    if over:
+        reasons = "; ".join(f"{TRI_PAD} typ {kind} median 25.10% over 25%" for kind in over)
+        assert lines[-1] == f"kit comparison: FAIL ({reasons})"
+    else:
+        assert lines[-1] == "kit comparison: PASS"
+
+
+SHORT_SPREAD = [40.0] + [float(n) for n in range(1, 12)]
+
+
+@pytest.mark.parametrize("percents, table, point", [
+    (SPREAD, "cell_rise", (0.1, 1.0)),
+    (SPREAD[::-1], "fall_transition", (1.2, 10.0)),
+], ids=["worst first", "worst last"])
+def test_enable_median_and_worst_in_either_order(tmp_path, percents, table, point):
+    written = TRI_WRITTEN.read_text()
+    percents, sign = iter(percents), 1.0
+    for name in TABLES:
+        rows = []
+        for row in TRI_VALUES["three_state_enable"][name]:
+            rows.append([])
+            for value in row:
+                rows[-1].append(value * (1.0 + sign * next(percents) / 100.0))
+                sign = -sign
+        written = arc_values(written, "three_state_enable", name, rows)
+
+    rows = tri_rows(tmp_path, written)
+    row = rows["three_state_enable"]
+    assert (row.entries, row.median, row.worst) == (24, pytest.approx(12.5, rel=1e-9), pytest.approx(40.0, rel=1e-9))
+    assert (row.worst_arc, row.worst_table, row.worst_point) == ("c2p_en to pad", table, point)
+    assert rows["combinational"].median == 0.0
+
+
+@pytest.mark.parametrize("percents, table, point", [
+    (SHORT_SPREAD, "cell_rise", (0.1, 1.0)),
+    (SHORT_SPREAD[::-1], "cell_fall", (1.2, 10.0)),
+], ids=["worst first", "worst last"])
+def test_disable_median_and_worst_in_either_order(tmp_path, percents, table, point):
+    # Kit entries are set so that the written one-axis value misses each by its share
+    kit = TRI_KIT.read_text()
+    percents, sign = iter(percents), 1.0
+    for name in DISABLE:
+        rows = []
+        for slew in KIT_INDEX_1:
+            ours = line_value(LINE_INDEX, DISABLE[name], KIT_SLEW_INTERVAL[slew], slew)
+            rows.append([])
+            for _ in KIT_INDEX_2:
+                rows[-1].append(ours / (1.0 + sign * next(percents) / 100.0))
+                sign = -sign
+        kit = arc_values(kit, "three_state_disable", name, rows)
+
+    rows = tri_rows(tmp_path, kit_text=kit)
+    row = rows["three_state_disable"]
+    assert (row.entries, row.median, row.worst) == (12, pytest.approx(6.5, rel=1e-9), pytest.approx(40.0, rel=1e-9))
+    assert (row.worst_arc, row.worst_table, row.worst_point) == ("c2p_en to pad", table, point)
+    assert rows["three_state_enable"].median == 0.0
+
+
+def test_row_names_tables_arc_by_arc_where_they_differ(tmp_path):
+    written, kit = (replaced(path.read_text(), "timing_type : three_state_disable;", "timing_type : combinational;")
+                    for path in (TRI_WRITTEN, TRI_KIT))
+    rows = tri_rows(tmp_path, written, kit)
+    assert list(rows) == ["combinational", "three_state_enable"]
+    assert rows["combinational"].entries == 36
+    assert rows["combinational"].tables == f"c2p to pad {ALL_TABLES}; c2p_en to pad cell_rise, cell_fall"
+
+
+def test_rows_and_figures_printed(bench, capsys):
+    bench.place(written=TRI_WRITTEN, kit=TRI_KIT)
+    assert bench.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    rows = [line for line in lines if "median" in line]
+    assert [line.split()[:5] for line in rows] == [[TRI_PAD, "typ", "combinational", "24", "entries"],
+                                                  [TRI_PAD, "typ", "three_state_enable", "24", "entries"],
+                                                  [TRI_PAD, "typ", "three_state_disable", "12", "entries"]]
+    assert rows[2].endswith("pass  compared cell_rise, cell_fall")
+    assert rows[0].endswith(f"pass  compared {ALL_TABLES}")
+    assert len([line for line in lines if line.endswith("compared, not gated")]) == 11
+    assert lines[-1] == "kit comparison: PASS"
+
+
+# max_capacitance and leakage_power of written_tristate.lib and kit_tristate.lib, in pF and pW
+TRI_LEAKAGE = {
+    ("!c2p_en&!c2p", "iovdd"):     (347.0, 173.5),
+    ("!c2p_en&!c2p", "vdd"):       (713.5, 1427.0),
+    ("!c2p_en&c2p", "iovdd"):      (87.0, 174.0),
+    ("!c2p_en&c2p", "vdd"):        (1977.5, 1582.0),
+    ("c2p_en&c2p&pad", "iovdd"):   (524.0, 262.0),
+    ("c2p_en&c2p&pad", "vdd"):     (1755.0, 1755.0),
+    ("c2p_en&!c2p&!pad", "iovdd"): (1916.0, 479.0),
+    ("c2p_en&!c2p&!pad", "vdd"):   (867.0, 1734.0),
+    ("default", "iovdd"):          (340.0, 272.0),
+    ("default", "vdd"):            (1625.0, 1625.0),
+}
+TRI_RATIOS = (2.0, 0.5, 0.5, 1.25, 2.0, 1.0, 4.0, 0.5, 1.25, 1.0)
+
+
+def test_tristate_figures_by_hand():
+    found = {figure.name: figure for figure in figures(read_pair(TRI_WRITTEN, TRI_KIT), "typ")}
+    assert len(found) == 11
+    limit = found["max_capacitance pad"]
+    assert (limit.pad, limit.written, limit.kit, limit.unit) == (TRI_PAD, 3.78, 4.2, "pF")
+    assert limit.ratio == pytest.approx(0.9, rel=1e-12)
+    for ((when, supply), (written, kit)), ratio in zip(TRI_LEAKAGE.items(), TRI_RATIOS):
+        figure = found[f"leakage {when} {supply}"]
+        assert (figure.written, figure.kit, figure.unit) == (written, kit, "pW")
+        assert figure.ratio == pytest.approx(ratio, rel=1e-12)
+
+
+def test_tristate_leakage_state_missing(tmp_path):
+    group = ('    leakage_power () {\n      value : 479;\n      when : "c2p_en&!c2p&!pad";\n'
+             '      related_pg_pin : iovdd;\n    }\n')
+    kit = tmp_path / "kit.lib"
+    kit.write_text(replaced(TRI_KIT.read_text(), group, ""))
+    with pytest.raises(InputError, match='no leakage_power when "c2p_en&!c2p&!pad" for iovdd'):
+        figures(read_pair(TRI_WRITTEN, kit), "typ")
+
+
+# ------------------------------------------------------------------------------
+# Three-state inputs that must fail
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("timing_type", ARC_TYPES)
+def test_arc_without_delay_table(tmp_path, timing_type):
+    written = arc_without(TRI_WRITTEN.read_text(), timing_type, "cell_rise", "cell_fall")
+    arc = {"combinational": "c2p to pad", "three_state_enable": "c2p_en to pad (three_state_enable)",
+           "three_state_disable": "c2p_en to pad (three_state_disable)"}[timing_type]
+    with pytest.raises(InputError, match=re.escape(f"{arc}: no delay table")):
+        tri_rows(tmp_path, written)
+
+
+@pytest.mark.parametrize("timing_type", ARC_TYPES)
+def test_arc_with_one_delay_table(tmp_path, timing_type):
+    rows = tri_rows(tmp_path, arc_without(TRI_WRITTEN.read_text(), timing_type, "cell_rise"))
+    assert rows[timing_type].entries == (18 if timing_type != "three_state_disable" else 6)
+    assert "cell_rise" not in rows[timing_type].tables
+
+
+@pytest.mark.parametrize("name", ["cell_rise", "cell_fall"])
+def test_written_table_the_kit_arc_lacks(tmp_path, name):
+    kit = arc_without(TRI_KIT.read_text(), "three_state_disable", name)
+    with pytest.raises(InputError, match=f"no {name} table, which the written arc has") as caught:
+        tri_rows(tmp_path, kit_text=kit)
+    assert "kit file" in str(caught.value) and "three_state_disable" in str(caught.value)
+
+
+TEMPLATE = "lu_table_template (TriOut16mA_disable_4) {\n    variable_1 : input_net_transition;\n"
+RISE = 'values ("1.14, 1.19, 1.25, 1.36");'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (TEMPLATE, TEMPLATE.replace("input_net_transition", "input_net_transiton"), "axes"),
+    (TEMPLATE, TEMPLATE.replace("input_net_transition", "total_output_net_capacitance"), "axes"),
+    (TEMPLATE, TEMPLATE + "    variable_2 : related_out_total_output_net_capacitance;\n", "axes"),
+    (TEMPLATE, TEMPLATE.replace("    variable_1 : input_net_transition;\n", ""), "axes none"),
+    (RISE, 'values ("1.14, 1.19, 1.25");', "one-axis index has 4 points"),
+    (RISE, 'values ("1.14, 1.19, 1.25, 1.36, 1.4");', "one-axis index has 4 points"),
+    (RISE, 'values ("1.14, 1.19", "1.25, 1.36");', "one-axis index has 4 points"),
+    (RISE, 'values ("1.14, 1.1x9, 1.25, 1.36");', "not a number"),
+    (RISE, "", "has no values"),
+    (RISE, 'index_2 ("1, 4");\n          ' + RISE, "gives index_2"),
+    ('index_1 ("0.05, 0.4, 0.8, 1.5");\n          ' + RISE, 'index_1 ("0.4, 0.05, 0.8, 1.5");\n          ' + RISE,
+     "rise strictly"),
+], ids=["misspelt variable", "load alone", "second variable", "no variable", "values short", "values long",
+        "two rows", "letter", "no values", "index_2 given", "index falls"])
+def test_garbled_one_axis_table(tmp_path, old, new, message):
+    with pytest.raises(InputError, match=message):
+        tri_rows(tmp_path, replaced(TRI_WRITTEN.read_text(), old, new))
+
+
+@pytest.mark.parametrize("index", ["0.2, 0.4, 0.8, 1.5", "0.05, 0.4, 0.8, 1.1"], ids=["low end", "high end"])
+def test_one_axis_grid_narrower_than_kit(tmp_path, index):
+    written = TRI_WRITTEN.read_text().replace("0.05, 0.4, 0.8, 1.5", index)
+    with pytest.raises(InputError, match="outside"):
+        tri_rows(tmp_path, written)
+
+
+def test_two_axis_written_against_one_axis_kit(tmp_path):
+    with pytest.raises(InputError, match="has a load axis, the kit's has slew alone"):
+        tri_rows(tmp_path, TRI_KIT.read_text(), TRI_WRITTEN.read_text())
+
+
+def test_one_axis_against_one_axis(bench, capsys):
+    rows = {row.timing_type: row for row in compare(TRI_WRITTEN, TRI_WRITTEN, "typ")}
+    row = rows["three_state_disable"]
+    assert (row.entries, row.median, row.worst, row.worst_point) == (8, 0.0, 0.0, (0.05, None))
+
+    bench.place(written=TRI_WRITTEN, kit=TRI_WRITTEN)
+    assert bench.main() == 0
+    line = next(line for line in capsys.readouterr().out.splitlines() if "three_state_disable" in line)
+    assert "at c2p_en to pad cell_rise, slew 0.05 ns  pass  compared cell_rise, cell_fall" in line
+
+
+# ------------------------------------------------------------------------------
+# Kit transitions that repeat the delay
+# ------------------------------------------------------------------------------
+
+# One-axis disable transitions on LINE_INDEX, far from the kit's, which repeat its delays
+DISABLE_TRANSITION = {"rise_transition": (0.083, 0.091, 0.104, 0.121),
+                      "fall_transition": (0.072, 0.078, 0.087, 0.099)}
+REPEATED = "not rise_transition or fall_transition, which the kit gives equal to its delay"
+
+
+def with_disable_transitions(text):
+    groups = "".join(one_axis_group(name, LINE_INDEX, values) for name, values in DISABLE_TRANSITION.items())
+    return in_arc(text, "three_state_disable", lambda block: block + groups)
+
+
+def kit_disable_entry(text, name, position, factor):
+    rows = [list(row) for row in TRI_VALUES["three_state_disable"][name]]
+    rows[position[0]][position[1]] *= factor
+    return arc_values(text, "three_state_disable", name, rows)
+
+
+def transition_percents(name, rows):
+    """Error of every kit transition entry against the written one-axis table, worked out here."""
+    out = []
+    for a, slew in enumerate(KIT_INDEX_1):
+        ours = line_value(LINE_INDEX, DISABLE_TRANSITION[name], KIT_SLEW_INTERVAL[slew], slew)
+        out += [abs(ours - kit) / kit * 100.0 for kit in rows[a]]
+    return out
+
+
+def test_kit_disable_transitions_repeat_the_delay():
+    for edge in ("rise", "fall"):
+        assert TRI_VALUES["three_state_disable"][f"{edge}_transition"] == TRI_VALUES["three_state_disable"][
+            f"cell_{edge}"]
+    assert transition_percents("rise_transition", TRI_VALUES["three_state_disable"]["rise_transition"])[0] > 50
+
+
+def test_repeated_transition_is_not_compared(tmp_path):
+    baseline = {row.timing_type: row for row in compare(TRI_WRITTEN, TRI_KIT, "typ")}["three_state_disable"]
+    row = tri_rows(tmp_path, with_disable_transitions(TRI_WRITTEN.read_text()))["three_state_disable"]
+    assert row.entries == 12
+    assert row.tables == f"cell_rise, cell_fall, {REPEATED}"
+    assert (row.median, row.worst) == (baseline.median, baseline.worst)
+    assert row.passed
+
+
+def test_repeated_transition_named_in_the_printed_row(bench, capsys):
+    bench.place(written=with_disable_transitions(TRI_WRITTEN.read_text()), kit=TRI_KIT)
+    assert bench.main() == 0
+    line = next(line for line in capsys.readouterr().out.splitlines() if "three_state_disable" in line)
+    assert line.endswith(f"pass  compared cell_rise, cell_fall, {REPEATED}")
+
+
+@pytest.mark.parametrize("position", [(0, 0), (1, 2)], ids=["first entry", "last entry"])
+def test_transition_differing_in_one_entry_is_compared(tmp_path, position):
+    kit = kit_disable_entry(TRI_KIT.read_text(), "rise_transition", position, 1.01)
+    row = tri_rows(tmp_path, with_disable_transitions(TRI_WRITTEN.read_text()), kit)["three_state_disable"]
+    assert row.entries == 18
+    assert row.tables == ("cell_rise, cell_fall, rise_transition, not fall_transition, "
+                          "which the kit gives equal to its delay")
+
+    rows = [list(r) for r in TRI_VALUES["three_state_disable"]["rise_transition"]]
+    rows[position[0]][position[1]] *= 1.01
+    percents = transition_percents("rise_transition", rows)
+    delays = [entry[0] for entry in disable_entries()]
+    assert row.worst == pytest.approx(max(percents), rel=1e-9)
+    assert row.median == pytest.approx(statistics.median(percents + delays), rel=1e-9)
+    assert row.worst_table == "rise_transition"
+
+
+@pytest.mark.parametrize("factor, compared", [(1 + 2e-9, True), (1 + 0.5e-9, False), (1 - 2e-9, True),
+                                              (1 - 0.5e-9, False)])
+def test_repeat_tolerance(tmp_path, factor, compared):
+    kit = kit_disable_entry(TRI_KIT.read_text(), "fall_transition", (1, 1), factor)
+    row = tri_rows(tmp_path, with_disable_transitions(TRI_WRITTEN.read_text()), kit)["three_state_disable"]
+    assert row.entries == (18 if compared else 12)
+    assert ("fall_transition, not rise_transition" in row.tables) is compared
+
+
+def test_transition_on_another_slew_index_is_compared(tmp_path):
+    kit = in_arc(TRI_KIT.read_text(), "three_state_disable",
+                 lambda block: re.sub(r'(rise_transition \(\w+\) \{\n\s*index_1 \()"0.1, 1.2"',
+                                      r'\1"0.1, 1.3"', block))
+    row = tri_rows(tmp_path, with_disable_transitions(TRI_WRITTEN.read_text()), kit)["three_state_disable"]
+    assert row.entries == 18
+    assert "rise_transition, not fall_transition" in row.tables
+
+
+def test_transition_on_another_load_index_is_compared(tmp_path):
+    kit = in_arc(TRI_KIT.read_text(), "three_state_disable",
+                 lambda block: re.sub(r'(rise_transition \(\w+\) \{\n\s*index_1 \("0.1, 1.2"\);\n\s*index_2 \()'
+                                      r'"1, 4, 10"', r'\1"1, 5, 10"', block))
+    assert '"1, 5, 10"' in kit
+    row = tri_rows(tmp_path, with_disable_transitions(TRI_WRITTEN.read_text()), kit)["three_state_disable"]
+    assert row.entries == 18
+    assert "rise_transition, not fall_transition" in row.tables
+
+
+def test_one_axis_kit_transition_repeating_its_delay(tmp_path):
+    groups = "".join(one_axis_group(f"{edge}_transition", LINE_INDEX, DISABLE[f"cell_{edge}"])
+                     for edge in ("rise", "fall"))
+    kit = in_arc(TRI_WRITTEN.read_text(), "three_state_disable", lambda block: block + groups)
+    row = tri_rows(tmp_path, with_disable_transitions(TRI_WRITTEN.read_text()), kit)["three_state_disable"]
+    assert (row.entries, row.median, row.worst) == (8, 0.0, 0.0)
+    assert row.tables == f"cell_rise, cell_fall, {REPEATED}"
+
+
+def test_arc_of_transitions_alone(tmp_path):
+    written = arc_without(with_disable_transitions(TRI_WRITTEN.read_text()), "three_state_disable",
+                          "cell_rise", "cell_fall")
+    with pytest.raises(InputError, match=re.escape("c2p_en to pad (three_state_disable): no delay table")):
+        tri_rows(tmp_path, written)

@@ -69,7 +69,7 @@ def run_transient(root, corner, when, level, net):
 def settled(folder, netlists, corner):
     """Supply power averaged over the settled window, by state."""
     return {when: run_transient(folder / "leakage", corner, when, level, netlists[PAD.name, "full"])
-            for when, level in LEAK_STATES}
+            for when, level, _, _ in LEAK_STATES}
 
 
 # ------------------------------------------------------------------------------
@@ -77,7 +77,7 @@ def settled(folder, netlists, corner):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.spice
-@pytest.mark.parametrize("when, level", LEAK_STATES)
+@pytest.mark.parametrize("when, level", [(when, level) for when, _, _, level in LEAK_STATES])
 def test_transient_settled(settled, corner, when, level):
     found = settled[when]
     assert abs(found["v_pad"] - level * corner.iovdd) <= 0.01 * corner.iovdd
@@ -88,7 +88,7 @@ def test_transient_settled(settled, corner, when, level):
 
 @pytest.mark.spice
 @pytest.mark.parametrize("supply", SUPPLIES)
-@pytest.mark.parametrize("when", [when for when, _ in LEAK_STATES])
+@pytest.mark.parametrize("when", [state[0] for state in LEAK_STATES])
 def test_leakage_against_transient(written, settled, when, supply):
     assert written[when][supply] == pytest.approx(settled[when][f"{supply}_late"], rel=LEAK_SHARE)
 
@@ -97,7 +97,7 @@ def test_leakage_against_transient(written, settled, when, supply):
 def test_leakage_figures_distinct(written, settled):
     # An exchanged state or supply must fail the comparison above, which holds only
     # while every pair of figures differs by more than its limit.
-    keys = [(when, supply) for when, _ in LEAK_STATES for supply in SUPPLIES]
+    keys = [(state[0], supply) for state in LEAK_STATES for supply in SUPPLIES]
     for key in keys:
         for other in keys:
             if other != key:

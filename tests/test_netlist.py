@@ -184,7 +184,8 @@ def built(kit, tmp_path_factory):
 
 def test_variants_written(built):
     for pad in DRIVERS:
-        assert {variant for name, variant in built if name == pad} == set(netlist.VARIANTS)
+        expected = set(netlist.VARIANTS) - ({"stage_off"} if pads.PADS[pad].enable else set())
+        assert {variant for name, variant in built if name == pad} == expected
     assert [variant for name, variant in built if name == "sg13g2_IOPadIn"] == ["full"]
 
 
@@ -255,10 +256,14 @@ def test_antenna_copies_differ_from_kit_only_in_transit_time(kit_text, diodes_te
 
 
 @pytest.mark.parametrize("pad", DRIVERS)
-def test_stage_off_ties_clamp_gates(kit_text, built, pad):
+def test_stage_off_ties_clamp_gates(kit_text, diodes_text, built, pad):
     kit = subckts(kit_text)
     full = subckts(built[pad, "full"].read_text())
-    ours = subckts(built[pad, "stage_off"].read_text())
+    # extract builds no stage-off copy of a pad with an enable; the builder still makes one
+    if (pad, "stage_off") in built:
+        ours = subckts(built[pad, "stage_off"].read_text())
+    else:
+        ours = subckts(netlist.build_text(kit_text, diodes_text, pad, "stage_off"))
 
     # gate position from the clamp cell's own port list
     expected = []

@@ -17,10 +17,13 @@ IBIS_OMISSION = {"format": "ibis", "item": "sg13g2_IOPadOut16mA/typ",
                  "error": "delay misses by 5.2% into 100ohm@iovdd"}
 
 
-def _run(tmp_path, omitted):
+RUN_PADS = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA"]
+
+
+def _run(tmp_path, omitted, pads=RUN_PADS):
     run = tmp_path / "run"
     run.mkdir(exist_ok=True)
-    (run / "manifest.json").write_text(json.dumps({"omitted": omitted}))
+    (run / "manifest.json").write_text(json.dumps({"omitted": omitted, "pads": pads}))
     return run
 
 
@@ -36,13 +39,15 @@ def _status(tmp_path, text, omitted=()):
 
 def test_project_list_passes_against_its_own_omissions(tmp_path, capsys):
     # the run leaves out exactly the parts the list's presence rows name
-    omitted = []
+    omitted, pads = [], set()
     for _, key, reason in pending.read_rows(ROOT / "signoff" / "pending"):
         match = pending.PRESENCE_KEY.match(key)
-        if match:
+        if match and pending.FULL_RUN not in reason:
             form = "liberty" if key.startswith("padlib:") else "ibis"
             omitted.append({"format": form, "item": match.group("item"), "error": reason})
-    assert pending.main([str(ROOT / "signoff" / "pending"), str(_run(tmp_path, omitted))]) == 0
+            pads.add(match.group("item").split("/")[0])
+    run = _run(tmp_path, omitted, sorted(pads))
+    assert pending.main([str(ROOT / "signoff" / "pending"), str(run)]) == 0
     assert "pending list: PASS" in capsys.readouterr().out
 
 
@@ -119,6 +124,20 @@ def test_presence_row_without_its_omission_fails(tmp_path, row, capsys):
     assert "the run left no such part out" in capsys.readouterr().out
 
 
+def test_presence_row_outside_the_run_names_its_full_run(tmp_path, capsys):
+    row = "bidirpadwatch:ibis:sg13g2_IOPadOut30mA/typ/present  delay misses by -9.6%"
+    assert _status(tmp_path, UNBUILT + row + " (full run of the README)\n") == 0
+    assert "outside this run, not checked here" in capsys.readouterr().out
+    assert _status(tmp_path, UNBUILT + row + "\n") == 1
+    assert "must name the full run" in capsys.readouterr().out
+
+
+def test_presence_row_of_a_pad_in_the_run_is_matched_even_naming_a_full_run(tmp_path):
+    row = "bidirpadwatch:ibis:sg13g2_IOPadOut16mA/typ/present  falling delay -5.2%, full run\n"
+    assert _status(tmp_path, UNBUILT + row) == 1
+    assert _status(tmp_path, UNBUILT + row, [IBIS_OMISSION]) == 0
+
+
 def test_presence_row_of_the_other_format_fails(tmp_path):
     row = "bidirpadwatch:ibis:sg13g2_IOPadOut4mA/slow/present  misses by 3.1%\n"
     assert _status(tmp_path, row, [LIBERTY_OMISSION]) == 1
@@ -140,9 +159,11 @@ def test_garbled_row_fails(tmp_path, text):
     assert _status(tmp_path, text) == 2
 
 
-@pytest.mark.parametrize("manifest", ["{}", "not json", json.dumps({"omitted": ["a/b"]}),
+@pytest.mark.parametrize("manifest", ["{}", "not json", json.dumps({"omitted": [], "pads": ["a"]})[:-1],
+                                      json.dumps({"omitted": []}),
+                                      json.dumps({"omitted": ["a/b"], "pads": []}),
                                       json.dumps({"omitted": [{"format": "spef", "item": "a/b",
-                                                               "error": "1%"}]})])
+                                                               "error": "1%"}], "pads": []})])
 def test_garbled_manifest_fails(tmp_path, manifest):
     path = _list(tmp_path, UNBUILT)
     run = _run(tmp_path, [])

@@ -760,3 +760,94 @@ def test_driver_delay_into_a_capacitor(tmp_path, leak):
         assert playback.settled(t, v, level0, final)
     assert found["rising"][1][2:4] == pytest.approx((0.0, SUPPLY), abs=1e-3)
     assert found["falling"][1][2:4] == pytest.approx((SUPPLY, 0.0), abs=1e-3)
+
+
+# ==============================================================================
+# Driver states by pad
+# ==============================================================================
+
+TRI_PAD = PADS["sg13g2_IOPadTriOut16mA"]
+OUT_PAD = PADS["sg13g2_IOPadOut16mA"]
+
+
+@pytest.mark.parametrize("name", sorted(PADS))
+def test_iv_states_by_pad(name):
+    pad = PADS[name]
+    states = playback.iv_states(pad)
+    assert states["pullup"] == ("full", True, True, "pullup")
+    assert states["pulldown"] == ("full", False, True, "pulldown")
+    if pad.enable:
+        assert list(states) == ["pullup", "pulldown", "high-z"]
+        assert states["high-z"] == ("full", False, False, "off")
+    else:
+        assert list(states) == ["pullup", "pulldown", "off"]
+        assert states["off"] == ("stage_off", False, True, "off")
+
+
+def test_high_z_rows_are_the_clamps(synthetic):
+    clamps = np.concatenate([CLAMP_X, SUPPLY - CLAMP_X])
+    high_z = playback.state_rows(synthetic, "high-z")
+    assert np.array_equal(high_z, np.unique(np.round(clamps, 9)))
+    assert np.array_equal(high_z, playback.state_rows(synthetic, "off"))
+
+
+def iv_values(found, state):
+    """Values and netlist of the transistor and driver I-V jobs of one state."""
+    jobs = {job.name: job for job in found.jobs}
+    return [jobs[name] for name in found.iv[state]]
+
+
+def test_plan_of_a_three_state_pad(synthetic, tmp_path):
+    netlists = {(TRI_PAD.name, "full"): Path("TriOut16mA.sp")}
+    found = playback.plan(synthetic, TRI_PAD, [], netlists, tmp_path)
+    assert list(found.iv) == ["pullup", "pulldown", "high-z"]
+
+    pad_job, driver_job = iv_values(found, "high-z")
+    assert pad_job.name == "TriOut16mA.replay.typ.pad.iv.high-z"
+    assert (pad_job.values["c2p"], pad_job.values["c2p_en"]) == (0.0, 0.0)
+    assert pad_job.netlist == Path("TriOut16mA.sp")
+    assert driver_job.netlist.name == "synthetic.typ.off.sp"
+    for state in ("pullup", "pulldown"):
+        pad_job, _ = iv_values(found, state)
+        assert pad_job.values["c2p_en"] == synthetic.vdd, state
+        assert pad_job.values["c2p"] == (synthetic.vdd if state == "pullup" else 0.0), state
+    charge_runs = [job.netlist for job in found.jobs if ".cap." in job.name]
+    assert charge_runs == [Path("TriOut16mA.sp")] * len(playback.CAP_BIAS)
+
+
+def test_plan_of_an_output_pad(synthetic, tmp_path):
+    netlists = {(OUT_PAD.name, "full"): Path("Out16mA.sp"),
+                (OUT_PAD.name, "stage_off"): Path("Out16mA.stage_off.sp")}
+    found = playback.plan(synthetic, OUT_PAD, [], netlists, tmp_path)
+    assert list(found.iv) == ["pullup", "pulldown", "off"]
+    pad_job, _ = iv_values(found, "off")
+    assert (pad_job.values["c2p"], pad_job.values["c2p_en"]) == (0.0, synthetic.vdd)
+    assert pad_job.netlist == Path("Out16mA.stage_off.sp")
+    charge_runs = [job.netlist for job in found.jobs if ".cap." in job.name]
+    assert charge_runs == [Path("Out16mA.stage_off.sp")] * len(playback.CAP_BIAS)
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("states, expected", [
+    ({"high-z"}, ["high-z"]),
+    (None, ["pullup", "pulldown", "high-z"]),
+])
+def test_replay_narrowed_to_the_named_states(synthetic, tmp_path, states, expected):
+    batches = []
+
+    def run(jobs):
+        batches.append([job.name for job in jobs])
+        raise Stop
+
+    runner = SimpleNamespace(root=tmp_path, run=run)
+    netlists = {(TRI_PAD.name, "full"): Path("TriOut16mA.sp")}
+    with pytest.raises(Stop):
+        playback.replay(runner, [synthetic], {synthetic.pad: TRI_PAD}, [], netlists, states)
+    names = batches[0]
+    assert [name.split(".iv.")[1] for name in names if ".pad.iv." in name] == expected
+    assert len([name for name in names if ".iv." in name]) == 2 * len(expected)
+    assert len([name for name in names if ".cap." in name]) == len(playback.CAP_BIAS)
+    assert not [name for name in names if ".tran" in name]

@@ -85,3 +85,56 @@ def test_garbled_ibis_table(run, capsys):
     path = run / "ibis" / "bidirpadwatch.ibs"
     path.write_text(path.read_text().replace("[Pulldown]", "[Pulldown]\n-3.3 x1 2 3", 1))
     assert "not a number" in refuse(run, capsys, "--pad", PAD)
+
+
+# ------------------------------------------------------------------------------
+# High impedance
+# ------------------------------------------------------------------------------
+
+TRI_PAD = "sg13g2_IOPadTriOut16mA"
+
+
+@pytest.fixture
+def tri_run(run):
+    """The run folder with its model renamed to a three-state pad, which needs no stage-off netlist."""
+    path = run / "ibis" / "bidirpadwatch.ibs"
+    text = path.read_text().replace(PAD, TRI_PAD).replace("Model_type     Output", "Model_type     3-state")
+    text = text.replace("Polarity       Non-Inverting", "Polarity       Non-Inverting\nEnable         Active-High")
+    path.write_text(text)
+    (run / "manifest.json").write_text(json.dumps({"pads": [TRI_PAD], "omitted": []}))
+    for name in (f"{PAD}.sp", f"{PAD}.stage_off.sp"):
+        (run / "netlists" / name).unlink()
+    (run / "netlists" / f"{TRI_PAD}.sp").write_text(f"* {TRI_PAD}.sp\n")
+    return run
+
+
+@pytest.mark.parametrize("loads", [["75ohm"], ["5pF", "75ohm"]])
+def test_high_z_with_a_load(tri_run, capsys, loads):
+    arguments = [item for load in loads for item in ("--load", load)]
+    message = refuse(tri_run, capsys, "--pad", TRI_PAD, "--state", "high-z", *arguments)
+    assert f"--load {loads[0]} needs a driven edge" in message
+    assert f"(c2p_en low) {TRI_PAD} drives none" in message
+
+
+@pytest.mark.parametrize("pad", ["sg13g2_IOPadOut4mA", PAD])
+def test_high_z_on_a_pad_without_enable(run, capsys, pad):
+    assert f"{pad} has no enable, so it has no high-z state" in refuse(run, capsys, "--pad", pad, "--state", "high-z")
+
+
+def test_unknown_state(run, capsys):
+    with pytest.raises(SystemExit) as caught:
+        main(["playback", str(run), "--pad", PAD, "--state", "off"])
+    assert caught.value.code == 2
+    assert "invalid choice: 'off'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("state", ["high-z", "all"])
+def test_three_state_request_reaches_the_simulator(tri_run, state):
+    with pytest.raises(AssertionError, match="would have started ngspice"):
+        main(["playback", str(tri_run), "--pad", TRI_PAD, "--state", state])
+
+
+def test_three_state_netlist_missing(tri_run, capsys):
+    (tri_run / "netlists" / f"{TRI_PAD}.sp").unlink()
+    message = refuse(tri_run, capsys, "--pad", TRI_PAD, "--state", "high-z")
+    assert f"netlist missing: {tri_run / 'netlists' / TRI_PAD}.sp" in message

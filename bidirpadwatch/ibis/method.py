@@ -31,12 +31,13 @@ CAP_BIAS = (0.1, 0.5, 0.9)      # of iovdd
 
 # Driver states of the I-V sweeps: (netlist variant, c2p high, enabled)
 IV_STATES = {
-    "pullup":        ("full",      True,  True),
-    "pulldown":      ("full",      False, True),
-    "off":           ("stage_off", False, True),
-    "no_esd_pullup": ("no_esd",    True,  True),
-    "no_esd_pulldown": ("no_esd",  False, True),
+    "pullup":          ("full",      True,  True),
+    "pulldown":        ("full",      False, True),
+    "off":             ("stage_off", False, True),
+    "no_esd_pullup":   ("no_esd",    True,  True),
+    "no_esd_pulldown": ("no_esd",    False, True),
 }
+DISABLED = ("full", False, False)
 
 EDGES = {"rising": (0.0, 1.0), "falling": (1.0, 0.0)}
 FIXTURES = ("iovss", "iovdd")
@@ -44,6 +45,19 @@ FIXTURES = ("iovss", "iovdd")
 
 def _lattice(value):
     return int(round(value / LATTICE))
+
+
+def iv_states(pad):
+    """Sweeps of one pad. A pad with an enable is turned off through c2p_en, as in use."""
+    states = dict(IV_STATES)
+    if pad.enable:
+        states["off"] = DISABLED
+    return states
+
+
+def off_variant(pad):
+    """Netlist variant of the driver-off state: c2p_en low on the full netlist, else stage off."""
+    return iv_states(pad)["off"][0] if pad.driver else "full"
 
 
 def _base_values(pad, column):
@@ -60,7 +74,7 @@ def iv_jobs(pad, columns, netlists):
     for column in columns:
         start, stop = spans[column.name]
         first, last = _lattice(start), _lattice(stop)
-        for state, (variant, high, enabled) in IV_STATES.items():
+        for state, (variant, high, enabled) in iv_states(pad).items():
             values = _base_values(pad, column)
             values.update(variant=variant, c2p=column.vdd if high else 0.0,
                           c2p_en=column.vdd if enabled else 0.0,
@@ -91,7 +105,7 @@ def vt_jobs(pad, columns, netlists):
 
 def cap_jobs(pad, columns, netlists):
     """C_comp with the driver off: the stage-off variant for output-only pads."""
-    variant = "full" if pad.enable or not pad.driver else "stage_off"
+    variant = off_variant(pad)
     jobs = []
     for column in columns:
         for share in CAP_BIAS:

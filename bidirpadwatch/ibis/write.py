@@ -90,6 +90,8 @@ class Writer:
         self.add(f"{'[Model]':<15}{name}")
         self.add(f"{'Model_type':<15}{model_type}")
         self.add(f"{'Polarity':<15}Non-Inverting")
+        if model_type in ("3-state", "I/O"):
+            self.add(f"{'Enable':<15}Active-High")
         self.add(_row("| variable", ["typ", "min", "max"]))
         self.add(_row("C_comp", _columns(c_comp, present)))
         self.add("")
@@ -144,8 +146,21 @@ def _plain(values, column, present):
     return si(values[column]) if column in present else "NA"
 
 
+def _pieces(word, width):
+    """A word longer than the line, cut after its commas and then at the width."""
+    if len(word) <= width:
+        return [word]
+    pieces = []
+    for part in word.replace(",", ", ").split():
+        while len(part) > width:
+            pieces.append(part[:width])
+            part = part[width:]
+        pieces.append(part)
+    return pieces
+
+
 def _wrap(text, width):
-    words, lines, line = text.split(), [], ""
+    words, lines, line = [p for w in text.split() for p in _pieces(w, width)], [], ""
     for word in words:
         if line and len(line) + 1 + len(word) > width:
             lines.append(line)

@@ -5,9 +5,7 @@
 from liberty.types import EscapedString
 
 from ..errors import MeasureError
-from .characterize import QUANTITIES, TABLES, max_capacitance
-
-SENSE = {"Output": "positive_unate"}
+from .characterize import ARC_KINDS, QUANTITIES, TABLES, max_capacitance
 
 # Written beside a max_capacitance that is not a crossing inside the load index
 LOAD_LIMIT_NOTES = {
@@ -15,6 +13,8 @@ LOAD_LIMIT_NOTES = {
               "extrapolated along the first load interval",
     "beyond": "transition under default_max_transition up to the last load point, "
               "limited to that point",
+    "nowhere": "transition over default_max_transition at every load, and the first load "
+               "interval extrapolates to no positive load",
 }
 
 
@@ -44,12 +44,26 @@ def _group_text(group, indent):
     return [" " * indent + line for line in lines]
 
 
-def template_name(cell, arcs):
-    return f"{cell.short}_{len(arcs.slews)}x{len(arcs.loads)}"
+def template_name(cell, arcs, kind="c2p"):
+    if kind == "disable":
+        return f"{cell.short}_disable_{len(arcs.slews)}"
+    prefix = cell.short if kind == "c2p" else f"{cell.short}_{kind}"
+    return f"{prefix}_{len(arcs.slews)}x{len(arcs.loads)}"
+
+
+def _template(cell, arcs, kind):
+    out = [f"  lu_table_template ({template_name(cell, arcs, kind)}) {{",
+           "    variable_1 : input_net_transition;"]
+    if kind != "disable":
+        out.append("    variable_2 : total_output_net_capacitance;")
+    out.append(f'    index_1 ("{_numbers(arcs.slews)}");')
+    if kind != "disable":
+        out.append(f'    index_2 ("{_numbers(arcs.loads)}");')
+    return out + ["  }"]
 
 
 def library_text(name, header, cells, provenance):
-    """cells: list of dicts with pad, arcs, capacitance, leakage and area."""
+    """cells: list of dicts with pad, arcs by kind, capacitance by pin, leakage and area."""
     out = ["/*"]
     out += [f" {line}" for line in provenance]
     out += ["*/", "", f"library ({name}) {{"]
@@ -60,13 +74,8 @@ def library_text(name, header, cells, provenance):
         out += _group_text(group, 2)
 
     for cell in cells:
-        arcs = cell["arcs"]
-        out += [f"  lu_table_template ({template_name(cell['pad'], arcs)}) {{",
-                "    variable_1 : input_net_transition;",
-                "    variable_2 : total_output_net_capacitance;",
-                f'    index_1 ("{_numbers(arcs.slews)}");',
-                f'    index_2 ("{_numbers(arcs.loads)}");',
-                "  }"]
+        for kind, arcs in cell["arcs"].items():
+            out += _template(cell["pad"], arcs, kind)
 
     for cell in cells:
         out += _cell(cell, header)
@@ -86,8 +95,7 @@ def _max_capacitance(pad, arcs, header):
 
 
 def _cell(cell, header):
-    pad, arcs = cell["pad"], cell["arcs"]
-    template = template_name(pad, arcs)
+    pad = cell["pad"]
     out = [f"  cell ({pad.name}) {{",
            "    pad_cell : true;",
            f"    area : {cell['area']:.6g};",
@@ -108,18 +116,57 @@ def _cell(cell, header):
         out += ["    leakage_power () {", f"      value : {mean:.6g};",
                 f"      related_pg_pin : {supply};", "    }"]
 
+    arcs = cell["arcs"]
     out += ["    pin (pad) {",
             '      direction : "output";',
             "      is_pad : true;",
-            '      function : "c2p";',
-            '      output_voltage : "pad";',
+            '      function : "c2p";']
+    if pad.enable:
+        out.append('      three_state : "c2p_en\'";')
+    out += ['      output_voltage : "pad";',
             "      related_ground_pin : iovss;",
             "      related_power_pin : iovdd;",
-            _max_capacitance(pad, arcs, header),
-            "      timing () {",
-            '        related_pin : "c2p";',
-            f"        timing_sense : {SENSE[pad.model_type]};",
-            "        timing_type : combinational;"]
+            _max_capacitance(pad, arcs["c2p"], header)]
+    if pad.enable:
+        out += _capacitance(cell["capacitance"]["pad"], 6)
+    for kind, grid in arcs.items():
+        out += _timing(pad, grid, kind)
+    out.append("    }")
+
+    for pin in ("c2p", "c2p_en") if pad.enable else ("c2p",):
+        out += [f"    pin ({pin}) {{",
+                '      direction : "input";',
+                '      input_voltage : "core";',
+                "      related_ground_pin : vss;",
+                "      related_power_pin : vdd;",
+                f"      max_transition : {arcs['c2p'].slews[-1]:.6g};"]
+        out += _capacitance(cell["capacitance"][pin], 6)
+        out.append("    }")
+    out.append("  }")
+    return out
+
+
+def _capacitance(values, indent):
+    pad = " " * indent
+    return [f"{pad}capacitance : {values['mean']:.6g};",
+            f"{pad}rise_capacitance : {values['rise']:.6g};",
+            f"{pad}fall_capacitance : {values['fall']:.6g};"]
+
+
+def _timing(pad, arcs, kind):
+    related, timing_type, sense = ARC_KINDS[kind]
+    template = template_name(pad, arcs, kind)
+    out = ["      timing () {",
+           f'        related_pin : "{related}";',
+           f"        timing_sense : {sense};",
+           f"        timing_type : {timing_type};"]
+    if kind == "disable":
+        for quantity in QUANTITIES:
+            out += [f"        {TABLES[quantity]} ({template}) {{",
+                    f'          index_1 ("{_numbers(arcs.slews)}");',
+                    f'          values ("{_numbers([arcs.points[slew, None][quantity] for slew in arcs.slews])}");',
+                    "        }"]
+        return out + ["      }"]
     for quantity in QUANTITIES:
         out += [f"        {TABLES[quantity]} ({template}) {{",
                 f'          index_1 ("{_numbers(arcs.slews)}");',
@@ -130,18 +177,4 @@ def _cell(cell, header):
             rows.append('            "' + _numbers([arcs.points[slew, load][quantity] for load in arcs.loads]) + '"')
         out.append(", \\\n".join(rows) + " \\")
         out += ["          );", "        }"]
-    out += ["      }", "    }"]
-
-    capacitance = cell["capacitance"]
-    out += ["    pin (c2p) {",
-            '      direction : "input";',
-            '      input_voltage : "core";',
-            "      related_ground_pin : vss;",
-            "      related_power_pin : vdd;",
-            f"      max_transition : {arcs.slews[-1]:.6g};",
-            f"      capacitance : {capacitance['mean']:.6g};",
-            f"      rise_capacitance : {capacitance['rise']:.6g};",
-            f"      fall_capacitance : {capacitance['fall']:.6g};",
-            "    }",
-            "  }"]
-    return out
+    return out + ["      }"]

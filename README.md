@@ -22,9 +22,16 @@ message, and no value stands in for it.
 The IBIS file follows the SPICE-to-IBIS procedure of "Selecting the Best Model
 for a Simulation", section 8.9 ("I-V Tables" and "V-T Tables"). The kit's pads
 carry most of their clamp current in the off output transistors, so the clamp
-tables are taken from a variant with the output stage held off, and the pullup
-and pulldown tables are the enabled sweeps less that sweep. The chapter's
-diode-only subtraction is reported beside the clamp tables.
+tables are taken with the output stage off, and the pullup and pulldown tables
+are the enabled sweeps less that sweep. An output-only pad is turned off in a
+netlist variant whose output gates are tied to their rails. A three-state pad
+is turned off through c2p_en, as in use, and its model is of type 3-state. The
+chapter's diode-only subtraction is reported beside the clamp tables.
+
+The pads that `extract` builds today are sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA,
+sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut4mA, sg13g2_IOPadTriOut16mA and
+sg13g2_IOPadTriOut30mA. Asking for another pad gets status 2 and a message that
+names these.
 
 ## 2 Tools
 
@@ -72,11 +79,11 @@ request or a missing input, and nothing is written.
 | Command | Result |
 |---|---|
 | `bidirpadwatch extract --pad PAD[,PAD] --corners typ,slow,fast --out DIR` | Run folder with netlists, IBIS file, Liberty libraries and a report |
-| `bidirpadwatch kitcompare DIR` | Median error of every delay and slew against the kit's tables, per pad and corner, at most 25%, and the ratio of max_capacitance and of each leakage state to the kit's (compared, not gated) |
+| `bidirpadwatch kitcompare DIR` | Median error of every delay and slew against the kit's tables, per pad, corner and arc type (combinational, three_state_enable, three_state_disable), at most 25%, and the ratio of max_capacitance and of each leakage state to the kit's (compared, not gated) |
 | `bidirpadwatch check FILE.ibs` | Keyword, table-structure and version-limit rules, [Ramp] against the written waveforms, and two checks of the IBIS Quality Specification |
 | `bidirpadwatch peer FILE.ibs` | Every table cell read again by the peer parser and compared with the project's reader |
-| `bidirpadwatch capcheck DIR` | c2p capacitance read back from each library against a fresh charge run, within 5% or 10 fF |
-| `bidirpadwatch playback DIR --pad PAD [--load SPEC]... [--column typ,min,max] [--netlists NETDIR]` | The IBIS driver of the written file replayed against the transistor netlist (section 4), with a plot per column and load in `DIR/replay/plots/`; status 1 on a miss |
+| `bidirpadwatch capcheck DIR` | Capacitance of c2p, and of c2p_en and the pad pin of three-state pads, read back from each library against a fresh charge run, within 5% or 10 fF |
+| `bidirpadwatch playback DIR --pad PAD [--load SPEC]... [--column typ,min,max] [--state all\|high-z] [--netlists NETDIR]` | The IBIS driver of the written file replayed against the transistor netlist (section 4), with a plot per column and load in `DIR/replay/plots/`; status 1 on a miss |
 | `bidirpadwatch netlists --pad PAD[,PAD] --out NETDIR` | The flat pad netlists that extract simulates, and nothing else |
 | `bidirpadwatch diff DIR_A DIR_B` | Every input that moved and every table drift beyond tolerance between two run folders (section 5); status 1 on a drift |
 
@@ -128,7 +135,7 @@ same deck and load. The comparisons and their bounds are listed below.
 | Comparison | Bound | Where |
 |---|---|---|
 | Delay from the core input's 50% crossing to the pad's 50% crossing of its own swing | 5% or 2 ps, whichever is larger | Both edges at each load |
-| Pad current off the sweep lattice | 5% or 0.1 mA, whichever is larger | A DC sweep on the 5 mV lattice shifted by half a step, and a point a third of the way into each row interval, in the pullup, pulldown and output-stage-off states |
+| Pad current off the sweep lattice | 5% or 0.1 mA, whichever is larger | A DC sweep on the 5 mV lattice shifted by half a step, and a point a third of the way into each row interval, in the pullup and pulldown states and with the driver off (the stage-off variant of an output-only pad, high impedance with c2p_en low for a three-state pad) |
 | C_comp against a charge run | 5% or 10 fF, whichever is larger | A 20 ns ramp of 10% of iovdd around 30% and 70% of iovdd, driver off |
 
 A checked I-V voltage that falls on the sweep lattice is an error, because
@@ -154,6 +161,11 @@ there. Without `--load` the default unseen set is used: `5pF`, `15pF`,
 `75ohm`, `75ohm@iovdd`, `75ohm,5pF`, `200ohm@1.2V`, `300ohm`, `100ohm@iovdd`,
 `25ohm+10pF`, `line:50ohm,1ns,0ohm@50ohm` and
 `line:60ohm,2ns,10ohm@60ohm@iovdd`.
+
+`--state high-z` replays only the high-impedance state of a three-state pad
+(I-V points and C_comp with c2p_en low). It takes no `--load`, because the
+pad drives no edge in that state, and a pad without an enable has no such
+state. Either request is refused with status 2.
 
 `--netlists NETDIR` replays the run's models against netlists from elsewhere,
 which is how a stale model is caught after the circuit changed. Without it
@@ -193,9 +205,17 @@ rm -r baseline/ibis baseline/liberty && mkdir -p baseline
 cp -r build/ci/manifest.json build/ci/ibis build/ci/liberty baseline/
 ```
 
-Pads outside the CI sample are not committed. A full run of every built pad
-is `bidirpadwatch extract --pad sg13g2_IOPadOut4mA,sg13g2_IOPadOut16mA
---corners typ,slow,fast --out runs/full`.
+The CI sample is sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and
+sg13g2_IOPadTriOut16mA at typ, slow and fast (`.ci/sample.sh`). Pads outside
+it are not committed and CI does not compare them. The full run of every built
+pad is the command below. Its misses stand in `signoff/pending` as presence
+rows that name it.
+
+```sh
+bidirpadwatch extract --pad sg13g2_IOPadOut4mA,sg13g2_IOPadOut16mA,sg13g2_IOPadOut30mA,\
+sg13g2_IOPadTriOut4mA,sg13g2_IOPadTriOut16mA,sg13g2_IOPadTriOut30mA \
+  --corners typ,slow,fast --out runs/full
+```
 
 ## 6 Liberty figures
 
@@ -204,15 +224,36 @@ rise_transition and fall_transition at the fastest input slew reaches the
 header's default_max_transition, by linear interpolation along the load axis.
 Where the transition stays below the limit up to the last load point, that
 point is written. Where it is already above the limit at the first load point,
-the value is extrapolated along the first interval. Both cases carry a comment
-on the same line of the library.
+the value is extrapolated along the first interval, and where that reaches the
+limit at no positive load (the 30 mA pads at slow), zero is written. Each of
+these cases carries a comment on the same line of the library.
+
+The arcs of a three-state pad are listed below. Every input is a straight ramp
+between the header's thresholds, and every delay starts at the input's
+threshold crossing.
+
+| Arc | timing_type, timing_sense | Measurement |
+|---|---|---|
+| c2p to pad | combinational, positive_unate | c2p_en high, as for an output pad |
+| c2p_en to pad | three_state_enable, positive_unate | c2p set, the pad pulled to the other rail by 1 S and released 0.2 ns before c2p_en rises, load capacitance only |
+| c2p_en to pad | three_state_disable, negative_unate | The pad held at the output threshold by a source, c2p set so that the pulldown (cell_rise, 0 to Z) or the pullup (cell_fall, 1 to Z) drives it, c2p_en falling. The delay ends when the driver's current has fallen to 10% of its value, and the transition is the fall from 90% to 10%. The tables have one axis, the input slew, because the load does not enter |
+
+The pad pin of a three-state pad carries its capacitance, taken as the
+charge over a 0 to iovdd ramp of the pad with c2p_en low. c2p_en carries its
+capacitance with c2p low. `signoff` does not simulate the disable arc, so
+`tests/test_disable_arc.py` compares its delay and transition at one point
+with a second ngspice run. The kit's disable transition tables equal its delay
+tables entry by entry, so they hold no transition, and `kitcompare` compares
+the disable delays only and says so on the disable line.
 
 Leakage is the DC power that each supply delivers to the pad at rest, from one
 operating point per `when` state at the corner's temperature. c2p is held by an
 ideal source at 0 V or vdd as the state names it, c2p_en (on pads that have
 one) is held at vdd so that the driver is enabled, and the pad pin is left
 open, so that the driver alone sets its level. That level is checked against
-the state to 1% of iovdd. The iovdd figure is the power of the iovdd source.
+the state to 1% of iovdd. A three-state pad has the four states of the kit's
+library. In the two with c2p_en low the pad floats, and its level is not
+checked. The iovdd figure is the power of the iovdd source.
 The vdd figure is the power of the vdd source plus that of the c2p and c2p_en
 sources, because those pins are driven from the core vdd rail in the chip. The
 group without a `when` condition holds the mean of the states.
