@@ -501,6 +501,12 @@ def compare_pair(pair, corner_name):
                 kept.append(f"not {' or '.join(skipped)}, which the kit gives equal to its delay")
             compared.setdefault(arc.timing_type, {})[arc] = tuple(kept)
 
+        # a written cell must not drop an arc that the kit times
+        dropped = [str(arc) for arc in kit_arcs if arc not in ours_arcs]
+        if dropped:
+            raise InputError(f"{written_where}: pad {pad} has no arc {', '.join(dropped)}, "
+                             f"which {kit_where} has")
+
         for timing_type in sorted(entries, key=type_order):
             rows.append(summarize(pad, corner_name, timing_type, compared[timing_type],
                                   entries[timing_type], units))

@@ -415,10 +415,11 @@ Each fault below is a patch under ``tests/faults/`` that ``signoff`` applies
 to a copy of the project, and each is a [[fault]] entry of
 ``signoff/padlib.toml``. The table gives the bound that caught each and by how
 much, from ``signoff run`` in the CI run of commit 078ebca on a clean clone
-(command logs in ``build/signoff/padlib/faults/``). The first
-three and the two faults drawn at random run the gated extract of
-sg13g2_IOPadOut4mA. The NMOS fault replays the clean models of ``build/ci``
-against the changed netlists.
+(command logs in ``build/signoff/padlib/faults/``), and for the clamp fault in
+the CI run of commit 54ef85f. The first three and the two faults drawn at
+random run the gated extract of sg13g2_IOPadOut4mA, and the clamp fault that
+of sg13g2_IOPadTriOut4mA. The NMOS fault replays the clean models of
+``build/ci`` against the changed netlists.
 
 .. list-table::
    :header-rows: 1
@@ -439,6 +440,10 @@ against the changed netlists.
      - +126% of the current in the min column, whose driver edge no longer
        follows the input; +231% delay into the terminated 1 ns line in the
        max column
+   * - Clamp subtracted twice
+     - I-V off grid
+     - -23.214 mA (-75.5%) at 6.7625 V in the pulldown state, typ, and -69.5%
+       to -84.1% in the pullup state at min and max
    * - Inverted sense on a Liberty arc
      - ``signoff`` liberty check
      - The sense item of sg13g2_IOPadOut4mA at each corner

@@ -357,6 +357,17 @@ def test_written_arc_without_delay_table(tmp_path):
         compare_text(tmp_path, written)
 
 
+def test_kit_arc_missing_from_the_written_cell(tmp_path):
+    kit = TRI_KIT.read_text()
+    text = TRI_WRITTEN.read_text()
+    middle = text.index("timing_type : three_state_enable;")
+    start = text.rindex("      timing () {", 0, middle)
+    written = text[:start] + text[text.index("\n      }\n", middle) + len("\n      }\n"):]
+    assert "three_state_enable" not in written
+    with pytest.raises(InputError, match=r"has no arc c2p_en to pad \(three_state_enable\)"):
+        tri_rows(tmp_path, written, kit)
+
+
 def test_arc_missing_from_kit(tmp_path):
     kit = replaced(KIT.read_text(), 'related_pin : "c2p";', 'related_pin : "c2p_en";')
     with pytest.raises(InputError, match="c2p to pad"):
