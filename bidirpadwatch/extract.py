@@ -223,8 +223,8 @@ def liberty_plan(kit, pads, corners):
     grids = {}
     for pad, corner in keys:
         for kind in lib.arc_kinds(pad):
-            related = lib.ARC_KINDS[kind][0]
-            slews, loads = headers[corner.name].index(pad.name, related=related)
+            related, timing_type, _ = lib.ARC_KINDS[kind]
+            slews, loads = headers[corner.name].index(pad.name, related=related, timing_type=timing_type)
             grids[pad.name, corner.name, kind] = lib.Arcs(slews, loads if kind != "disable" else [None])
     return headers, keys, grids
 

@@ -1250,3 +1250,40 @@ def test_enable_leakage_checks_driven_states_only(volts, fails):
             leakage(results, TRI_PAD, TYPICAL, ARC_HEADER)
     else:
         leakage(results, TRI_PAD, TYPICAL, ARC_HEADER)
+
+
+# ------------------------------------------------------------------------------
+# Kit index by timing type
+# ------------------------------------------------------------------------------
+
+TWO_ARCS = """
+  cell (sg13g2_IOPadTriOut16mA) {
+    pin (pad) {
+      timing () {
+        related_pin : "c2p_en";
+        timing_type : three_state_disable;
+        cell_rise (t) { index_1 ("0.1, 0.2"); index_2 ("1, 2"); values ("1, 2", "3, 4"); }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_type : three_state_enable;
+        cell_rise (t) { index_1 ("0.3, 0.4, 0.5"); index_2 ("5, 6"); values ("1, 2", "3, 4", "5, 6"); }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("timing_type, slews, loads", [
+    ("three_state_disable", [0.1, 0.2], [1.0, 2.0]),
+    ("three_state_enable", [0.3, 0.4, 0.5], [5.0, 6.0]),
+])
+def test_kit_index_is_taken_from_the_arc_of_its_timing_type(tmp_path, timing_type, slews, loads):
+    text = HEADER.read_text().rstrip()
+    path = tmp_path / "two_arcs.lib"
+    path.write_text(text[:text.rindex("}")] + TWO_ARCS)
+    header = read_header(path)
+    assert header.index("sg13g2_IOPadTriOut16mA", related="c2p_en", timing_type=timing_type) == (slews, loads)
+    with pytest.raises(InputError, match="c2p to pad combinational"):
+        header.index("sg13g2_IOPadTriOut16mA", related="c2p")

@@ -72,18 +72,19 @@ class Header:
             raise InputError(f"{self.path}: cell {cell} does not parse: {error}") from None
         return library.get_group("cell", cell)
 
-    def index(self, cell, pin="pad", related="c2p", table="cell_rise"):
+    def index(self, cell, pin="pad", related="c2p", table="cell_rise", timing_type="combinational"):
         """index_1 and index_2 of a kit table, as the grid's starting points."""
         group = self.cell(cell)
         for pin_group in group.get_groups("pin"):
             if pin_group.args[0] != pin:
                 continue
             for timing in pin_group.get_groups("timing"):
-                if str(timing["related_pin"]).strip('"') == related:
+                kind = str(timing["timing_type"] or "combinational").strip('"')
+                if str(timing["related_pin"]).strip('"') == related and kind == timing_type:
                     values = timing.get_group(table)
                     return ([float(x) for x in values.get_array("index_1")[0]],
                             [float(x) for x in values.get_array("index_2")[0]])
-        raise InputError(f"{self.path}: {cell} has no {related} to {pin} {table} table")
+        raise InputError(f"{self.path}: {cell} has no {related} to {pin} {timing_type} {table} table")
 
 
 def read_header(path):
