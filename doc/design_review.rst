@@ -337,9 +337,10 @@ and fixed at their cause.
 =================================
 
 The three-state pads were extracted at three corners by the full run of the
-README, section 5, and the CI sample with sg13g2_IOPadTriOut16mA was signed
-off. The cases below were found there and fixed at their cause, or stand on
-``signoff/pending`` with their figures.
+README, section 5, on the code of commit 54ef85f, and the CI sample with
+sg13g2_IOPadTriOut16mA was signed off in the CI run of that commit. The cases
+below were found there, or in the runs made while the arcs were built, and
+fixed at their cause, or stand on ``signoff/pending`` with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -353,9 +354,10 @@ off. The cases below were found there and fixed at their cause, or stand on
    * - T1
      - ``signoff``'s logic check pulls a pad in high impedance through 8.8 uS
        for 28 ns, sized for a load of a few fF. The pad's own 0.16 pF reaches
-       only 2.695 V and 0.609 V at typ, so the check fails every corner of
-       sg13g2_IOPadTriOut16mA. A longer step_ns lowers the conductance with
-       the window.
+       only 2.691 V and 0.610 V at typ (CI run of commit 54ef85f), so the
+       check fails every corner of sg13g2_IOPadTriOut16mA. A run with step_ns
+       of 40 lowered the conductance with the window and left the levels
+       within 7 mV of these at every corner.
      - medium
      - None in the design. The item stands in ``signoff/pending`` as a
        ``tool:`` row, and the three-state function is checked by the
@@ -366,7 +368,9 @@ off. The cases below were found there and fixed at their cause, or stand on
      - The kit's three_state_disable transition tables equal its delay
        tables entry by entry. Compared with the written transition (the
        driver current's fall from 90% to 10%), they put the disable median of
-       sg13g2_IOPadTriOut16mA at typ at 34%.
+       sg13g2_IOPadTriOut16mA at typ at 34% (``kitcompare`` on a typ extract
+       of that pad before the fix; 10.1% on the delays alone in the CI run of
+       commit 54ef85f).
      - medium
      - A kit transition table equal to its delay table holds no transition,
        so ``kitcompare`` does not compare it and says so on the line. The
@@ -385,13 +389,13 @@ off. The cases below were found there and fixed at their cause, or stand on
    * - T4
      - sg13g2_IOPadTriOut16mA shares the output stage of
        sg13g2_IOPadOut16mA and misses replay in its max column (-6.2% into
-       300 ohm, falling). The 30 mA pads miss in every column (-7.6% to
-       -10.0%). A clamp fault planted on sg13g2_IOPadTriOut16mA would fail on
+       300 ohm, falling, CI run of commit 54ef85f). The 30 mA pads miss in
+       every column (-7.6% to -10.0%, full run). A clamp fault planted on sg13g2_IOPadTriOut16mA would fail on
        a clean copy.
      - high
      - The models stay out of the signed file under R12, with presence rows.
        The clamp fault runs on sg13g2_IOPadTriOut4mA, whose replay passes and
-       whose off stage carries 9.4 mA at -3.3 V, typ.
+       whose off stage carries 9.4 mA at -3.3 V, typ (full run).
      - The presence rows of ``signoff/pending`` (figures of the full run),
        and the [[fault]] entry ``clamp_subtracted_twice``.
    * - T5
