@@ -88,7 +88,7 @@ def main(argv):
     try:
         kit = Kit()
         runner = Runner(run / "capcheck", kit.spiceinit, workers=args.jobs)
-        plans, jobs = [], []
+        plans, jobs = [], {}
         for corner in corners:
             header = read_header(kit.io_liberty(corner))
             path = run / "liberty" / f"{liberty_name(corner)}.lib"
@@ -97,9 +97,10 @@ def main(argv):
                 netlist = run / "netlists" / f"{cell}.sp"
                 if not netlist.is_file():
                     raise InputError(f"netlist missing: {netlist}")
-                jobs.append(cap_job(PADS[cell], corner, header, netlist, RAMP, "capcheck", pin))
+                jobs[corner.name, cell, pin] = cap_job(PADS[cell], corner, header, netlist, RAMP,
+                                                       "capcheck", pin)
             plans.append((corner, header, path, written))
-        results = runner.run(jobs)
+        results = runner.run(list(jobs.values()))
     except InputError as error:
         print(f"capcheck: error: {error}", file=sys.stderr)
         return 2
@@ -110,7 +111,7 @@ def main(argv):
     for corner, header, path, written in plans:
         measured = {}
         for cell, pin in written:
-            job = cap_job(PADS[cell], corner, header, Path(cell), RAMP, "capcheck", pin)
+            job = jobs[corner.name, cell, pin]
             swing = header.voltage["iovdd" if pin == "pad" else "vdd"]
             rise = results[job.name].measures["q_rise"] / swing
             fall = -results[job.name].measures["q_fall"] / swing

@@ -12,7 +12,7 @@ import numpy as np
 from . import spice
 from .corners import COLUMNS, CORNERS
 from .errors import InputError, MeasureError
-from .ibis.method import FAST_SLEW, LATTICE, RAMP_START, VT_MAX_STEP, off_variant
+from .ibis.method import DISABLED, FAST_SLEW, LATTICE, RAMP_START, VT_MAX_STEP, off_variant
 from .ibis.read import COLUMNS as COLUMN_ORDER
 from .jobs import Job
 from .loads import DEFAULT, parse
@@ -451,7 +451,7 @@ IV_STATES = {
     "off":      ("stage_off", False, True,  "off"),
 }
 HIGH_Z = "high-z"
-HIGH_Z_STATE = ("full", False, False, "off")
+HIGH_Z_STATE = DISABLED + ("off",)
 
 
 def iv_states(pad):

@@ -40,7 +40,7 @@ outside the project, are not repeated here.
        ``tests/test_high_impedance.py``: the sweep of sg13g2_IOPadTriOut16mA
        disabled through c2p_en equals the sweep of its stage-off variant at
        typ within the I-V bound, worst difference 0.1 nA at -2.080 V against
-       a bound of 0.82 mA (run of that test on this landing's tree). The
+       a bound of 0.82 mA (run of that test at commit 2be7545). The
        [[fault]] entry ``clamp_subtracted_twice`` on sg13g2_IOPadTriOut4mA.
    * - R2
      - sg13g2_IOPadOut16mA through a 1 ns line into sg13g2_IOPadIn. The

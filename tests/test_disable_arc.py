@@ -45,7 +45,9 @@ def runs(tmp_path_factory, header):
     product = lib.disable_result(results, found, header)
 
     vdd, iovdd = header.voltage["vdd"], header.voltage["iovdd"]
-    ramp = SLEW * header.time * header.derate / 0.8
+    span = (header.thresholds["slew_upper_threshold_pct_fall"]
+            - header.thresholds["slew_lower_threshold_pct_fall"]) / 100
+    ramp = SLEW * header.time * header.derate / span
     waves = {}
     for (delay, _), (state, level) in lib.DISABLE_EDGES.items():
         edge = "rise" if delay == "delay_rise" else "fall"

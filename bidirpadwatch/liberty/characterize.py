@@ -129,10 +129,10 @@ def enable_values(pad, corner, header, slew, load, window):
 
 
 def arc_job(pad, corner, header, netlist, slew, load, window, tag, kind="c2p"):
-    name = f"{pad.short}.arc.{corner.name}.{tag}.s{slew:.6g}.c{load:.6g}"
+    name = f"{pad.short}.{'enable' if kind == 'enable' else 'arc'}.{corner.name}.{tag}.s{slew:.6g}.c{load:.6g}"
     if kind == "enable":
         values = enable_values(pad, corner, header, slew, load, window)
-        return Job(name.replace(".arc.", ".enable."), "enable_arc.sp", values, corner, netlist,
+        return Job(name, "enable_arc.sp", values, corner, netlist,
                    measures=QUANTITIES + ("settled_high", "settled_low", "start_low", "start_high"))
     values = arc_values(pad, corner, header, slew, load, window)
     return Job(name, "arc.sp", values, corner, netlist,
