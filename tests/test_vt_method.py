@@ -200,6 +200,10 @@ def test_early_edge_fails():
     (-0.049, False),
     ( 0.011, False),
     (-0.011, False),
+    ( 0.01, False),
+    (-0.01, False),
+    ( 0.00999, True),
+    (-0.00999, True),
     ( 0.009, True),
     (-0.009, True),
     ( 0.051, False),
@@ -209,6 +213,9 @@ def test_least_swing(share, fails):
     column = COLUMNS["typ"]
     job = name("rising", "iovss", "typ")
     results = wave_results(ALL, **{job: dict(swing=share * column.iovdd)})
+    volts = results[job].tables["wave.txt"]["v(pad)"]
+    if abs(share) == method.VT_LEAST_SWING:
+        assert abs(volts[-1] - volts[0]) == method.VT_LEAST_SWING * column.iovdd
     if fails:
         with pytest.raises(MeasureError, match=f"{job}: pad swing .* too small"):
             _waveform(results, PAD, "rising", "iovss", column)
