@@ -21,7 +21,6 @@ import numpy as np
 from bidirpadwatch import playback, spice
 from bidirpadwatch.cache import Cache
 from bidirpadwatch.corners import COLUMNS
-from bidirpadwatch.extract import ngspice_version
 from bidirpadwatch.ibis import method
 from bidirpadwatch.ibis.read import read
 from bidirpadwatch.jobs import Job, Runner
@@ -124,7 +123,7 @@ class Study:
         kit = Kit()
         self.runner = StudyRunner(self.work / "runs", kit.spiceinit, workers=1,
                                   cache=self.cache(), kit_root=kit.root,
-                                  version=ngspice_version())
+                                  version=spice.ngspice_version())
         (self.work / "decks").mkdir(parents=True, exist_ok=True)
         for name, text in (("playback_tran.probe.sp", PROBE_DECK), ("vt_fixture.forced.sp", FORCED_FIXTURE_DECK),
                            ("ac_cap.sweep.sp", SWEEP_DECK)):

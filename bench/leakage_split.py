@@ -6,7 +6,6 @@
 
 import argparse
 import dataclasses
-import os
 import re
 import sys
 from pathlib import Path
@@ -20,6 +19,7 @@ from bidirpadwatch.kitcompare import leakage_groups
 from bidirpadwatch.liberty.characterize import leak_jobs, leak_states, leakage
 from bidirpadwatch.liberty.header import read_header
 from bidirpadwatch.pads import BUILT, PADS
+from falling_edge_study import StudyRunner, VariantJob
 
 PAD          = "sg13g2_IOPadOut4mA"
 CORNER       = CORNERS["typ"]
@@ -222,24 +222,6 @@ def split_netlist(built, pad, nets, by_device, kit_antennas, no_breakdown):
 # Runs
 # ------------------------------------------------------------------------------
 
-@dataclasses.dataclass
-class SplitJob(Job):
-    text: str = ""
-
-
-class SplitRunner(Runner):
-    """Runner that writes a job's own deck text over the project's template."""
-
-    def prepare(self, job):
-        folder = super().prepare(job)
-        if getattr(job, "text", ""):
-            values = dict(job.values)
-            values["netlist"] = os.path.relpath(Path(job.netlist).resolve(), folder)
-            filled = spice.DeckTemplate(job.text).substitute({k: spice.number(v) for k, v in values.items()})
-            (folder / "deck.sp").write_text(filled)
-        return folder
-
-
 def split_deck(split):
     """The bench's leakage deck, also writing the supply, every meter and every antenna junction."""
     first, rest = spice.template_text("leakage.sp").split("\n", 1)
@@ -264,7 +246,7 @@ def split_jobs(pad, header, split, tag):
     for job in leak_jobs(pad, CORNER, header, split.path):
         fields = {field.name: getattr(job, field.name) for field in dataclasses.fields(Job)}
         fields.update(name=job.name.replace(".leak.", f".{tag}."), tables={SPLIT: 1})
-        jobs.append(SplitJob(**fields, text=text))
+        jobs.append(VariantJob(**fields, variant=text))
     return jobs
 
 
@@ -372,7 +354,7 @@ def main():
     tag = "split." + args.by + ("" if args.gmin is None else f".gmin{args.gmin:g}")
     tag += ".kitantenna" if args.kit_antennas else ""
     tag += ".nobreakdown" if args.no_breakdown else ""
-    splitter = SplitRunner(work / "split", kit.spiceinit, workers=WORKERS, options=options)
+    splitter = StudyRunner(work / "split", kit.spiceinit, workers=WORKERS, options=options)
     split_results = splitter.run(split_jobs(pad, header, split, tag))
     bench = Runner(work / "bench", kit.spiceinit, workers=WORKERS)
     bench_results = bench.run(leak_jobs(pad, CORNER, header, built))

@@ -11,12 +11,12 @@ from liberty.parser import parse_liberty
 
 from .corners import CORNERS
 from .errors import InputError, SimulationError
-from .extract import MARKER, liberty_name
 from .jobs import Runner
 from .kit import Kit
 from .liberty.characterize import cap_job, cap_pins
 from .liberty.header import read_header
 from .pads import PADS
+from .runfolder import MARKER, liberty_name
 
 # The specification's capacitance bound
 BOUND_PCT = 5.0

@@ -4,6 +4,7 @@
 
 import argparse
 import importlib
+import os
 import re
 import shlex
 import sys
@@ -11,6 +12,17 @@ import sys
 from . import __version__
 from .errors import InputError, MeasureError, SimulationError
 from .jobs import DEFAULT_OPTIONS, DEFAULT_WORKERS
+
+
+def recorded(argv):
+    """The command line as the manifest keeps it, with absolute paths made relative to the current folder."""
+    words = []
+    for word in argv:
+        option, equals, value = word.partition("=") if word.startswith("--") else ("", "", word)
+        if os.path.isabs(value):
+            value = os.path.relpath(value)
+        words.append(option + equals + value)
+    return "bidirpadwatch " + shlex.join(words)
 
 
 def _extract(args, argv):
@@ -22,7 +34,7 @@ def _extract(args, argv):
         raise InputError(f"--options {args.options!r} is not a list of ngspice options such as "
                          f"'{DEFAULT_OPTIONS}'")
     report, missed = extract.run(args.pad, args.corners, args.out, workers=args.jobs, options=args.options,
-                                 command="bidirpadwatch " + shlex.join(argv), executor=args.executor,
+                                 command=recorded(argv), executor=args.executor,
                                  progress=sys.stderr.isatty())
     print(report)
     for entry in missed:

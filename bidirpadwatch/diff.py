@@ -7,7 +7,7 @@ import json
 import math
 import sys
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +16,7 @@ from . import kitcompare as lib
 from .errors import InputError, MeasureError
 from .ibis.read import COLUMNS, IV_TABLES, VT_TABLES, IbisReadError, read
 from .measure import crossing
+from .runfolder import MARKER, SIGNED, UNSIGNED
 
 # Tolerances
 IV_PCT, IV_A = 5.0, 1e-4
@@ -26,8 +27,6 @@ VT_SHARES = (0.2, 0.5, 0.8)
 LIB_PCT, LIB_S = 1.0, 0.5e-12
 LEAK_PCT = 10.0
 
-SIGNED, UNSIGNED = "bidirpadwatch.ibs", "failed_replay.ibs"
-MARKER = "manifest.json"
 LIB_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PIN_CAPACITANCE = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
 LABELS = {"time_unit": {1e-9: "ns", 1e-12: "ps"}, "capacitive_load_unit": {1e-12: "pF", 1e-15: "fF"}}
@@ -103,9 +102,13 @@ def input_drifts(first, second):
 
 
 def ibis_models(run):
-    """pad -> (model, signed, path) from the signed file, else from the unsigned one; and the versions by file."""
+    """(file, model name) -> (model, path) over the signed and the unsigned file; and the versions by file.
+
+    A model can stand in both files, signed in some columns and unsigned whole,
+    so each copy is kept under its own file.
+    """
     found, versions = {}, {}
-    for name, signed in ((SIGNED, True), (UNSIGNED, False)):
+    for name in (SIGNED, UNSIGNED):
         path = Path(run) / "ibis" / name
         if not path.is_file():
             continue
@@ -115,7 +118,7 @@ def ibis_models(run):
             raise InputError(str(error)) from None
         versions[path] = ibis.version
         for model_name, model in ibis.models.items():
-            found.setdefault(model_name, (model, signed, path))
+            found[name, model_name] = (model, path)
     if not versions:
         raise InputError(f"{run}: no IBIS file in {Path(run) / 'ibis'}")
     if len(set(versions.values())) > 1:
@@ -280,16 +283,26 @@ def ibis_drifts(run_a, run_b):
         raise InputError(f"the runs declare IBIS {version_a} and {version_b}: "
                          + ", ".join(f"{path} {version}" for path, version in {**versions_a, **versions_b}.items()))
     drifts = []
-    for pad in sorted(set(first) | set(second)):
-        if pad not in first or pad not in second:
-            drifts.append(Drift(pad, "-", "[Model]", "-", "present" if pad in first else None,
-                                "present" if pad in second else None, "present in both"))
+    names = {SIGNED: "signed", UNSIGNED: "unsigned"}
+    for pad in sorted({model for _, model in first} | {model for _, model in second}):
+        files = [[name for name in (SIGNED, UNSIGNED) if (name, pad) in side] for side in (first, second)]
+        if not files[0] or not files[1]:
+            drifts.append(Drift(pad, "-", "[Model]", "-", "present" if files[0] else None,
+                                "present" if files[1] else None, "present in both"))
             continue
-        (a, signed_a, path_a), (b, signed_b, path_b) = first[pad], second[pad]
-        if signed_a != signed_b:
-            names = {True: "signed", False: "unsigned"}
-            drifts.append(Drift(pad, "-", "[Model]", "file", names[signed_a], names[signed_b], "same file"))
-        drifts += model_drifts(pad, a, b, path_a, path_b)
+        if files[0] != files[1]:
+            drifts.append(Drift(pad, "-", "[Model]", "file", " and ".join(names[f] for f in files[0]),
+                                " and ".join(names[f] for f in files[1]), "same file"))
+
+        # signed with signed and unsigned with unsigned
+        for name in files[0]:
+            if name not in files[1]:
+                continue
+            (a, path_a), (b, path_b) = first[name, pad], second[name, pad]
+            found = model_drifts(pad, a, b, path_a, path_b)
+            if name == UNSIGNED:
+                found = [replace(drift, where=f"{drift.where} {names[name]}") for drift in found]
+            drifts += found
     return drifts
 
 

@@ -6,13 +6,12 @@ import datetime
 import json
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
-from . import __version__, netlist, playback
+from . import __version__, netlist, playback, spice
 from .corners import COLUMNS, CORNERS, columns_for
 from .errors import InputError
 from .ibis import method
@@ -27,14 +26,9 @@ from .liberty.header import read_header
 from .liberty.write import library_text
 from .pads import BUILT, PADS, check_pad
 from .report import write_report
+from .runfolder import MARKER, SIGNED, UNSIGNED, liberty_name
 
-MARKER = "manifest.json"
-IBIS_FILE = "bidirpadwatch.ibs"
 PROBE_WINDOW = 120e-9           # s, edge window of the probe runs
-
-
-def liberty_name(corner):
-    return "bidirpadwatch_" + corner.kit_lib.removeprefix("sg13g2_io_")
 
 
 # ------------------------------------------------------------------------------
@@ -62,15 +56,6 @@ def parse_request(pad_text, corner_text, out):
     kit = Kit()
     files = kit.check([CORNERS[c] for c in corners])
     return list(dict.fromkeys(pads)), list(dict.fromkeys(corners)), out, kit, files
-
-
-def ngspice_version():
-    completed = subprocess.run(["ngspice", "-v"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True)
-    match = re.search(r"ngspice-\S+", completed.stdout)
-    if completed.returncode != 0 or not match:
-        raise InputError("ngspice did not report its version")
-    return match.group(0)
 
 
 # ------------------------------------------------------------------------------
@@ -171,7 +156,7 @@ def write_gated_ibis(runner, out, pads, columns, models, provenance, netlists):
     file, and a missed typ column leaves the model out. The unsigned file then
     keeps only the models that missed anything, with their misses in [Notes].
     """
-    unsigned = out / "ibis" / playback.UNSIGNED
+    unsigned = out / "ibis" / UNSIGNED
     write_ibis(unsigned, pads, columns, models, provenance)
     ibis = read_ibis(unsigned)
     candidates = [playback.column_model(ibis, pad.name, column.name, signed=False)
@@ -189,13 +174,13 @@ def write_gated_ibis(runner, out, pads, columns, models, provenance, netlists):
                  f"within the specification's bounds: delay into {loads}; I-V points off the sweep "
                  f"lattice in every driver state; C_comp against a charge run."]
         notes += [f"{p.name} column {c.name} is NA here because it missed replay; it stands in "
-                  f"{playback.UNSIGNED}." for p in signed for c in columns if c.name not in present[p.name]]
-        write_ibis(out / "ibis" / IBIS_FILE, signed, columns, models, provenance, present, notes)
+                  f"{UNSIGNED}." for p in signed for c in columns if c.name not in present[p.name]]
+        write_ibis(out / "ibis" / SIGNED, signed, columns, models, provenance, present, notes)
 
     failed = [p for p in pads if any((p.name, c.name) in missed for c in columns)]
     if failed:
         notes = [f"Models as extracted that missed replay against the transistor netlist, so "
-                 f"{IBIS_FILE} leaves them out (typ) or writes their column NA (min, max). "
+                 f"{SIGNED} leaves them out (typ) or writes their column NA (min, max). "
                  f"They are unsigned."]
         notes += [f"{pad} {column}: {line}." for (pad, column), lines in missed.items() for line in lines]
         write_ibis(unsigned, failed, columns, models, provenance, replay_notes=notes)
@@ -408,7 +393,7 @@ def replace_folder(work, out):
 def run(pad_text, corner_text, out, workers=2, options=DEFAULT_OPTIONS, command=None, executor=None,
         progress=False):
     pad_names, corner_names, final, kit, kit_files = parse_request(pad_text, corner_text, out)
-    version = ngspice_version()
+    version = spice.ngspice_version()
     cache = Cache.from_environment()
     pool = make_executor(executor, workers)
     out = staging_folder(final)
@@ -464,7 +449,7 @@ def run(pad_text, corner_text, out, workers=2, options=DEFAULT_OPTIONS, command=
                         wall_seconds=round(time.time() - started, 1),
                         jobs={"ibis": count, "replay": replay_jobs, "liberty": len(first) - count + arc_jobs},
                         ran=tally.run, cached=tally.cached, ngspice_cpu_seconds=round(tally.cpu, 1),
-                        cache=str(cache.folder),
+                        cache={"used": True, "jobs_served": tally.cached},
                         omitted=[{"format": "ibis", "item": f"{p}/{c}", "error": "; ".join(lines)}
                                  for (p, c), lines in ibis_missed.items()]
                         + [{"format": "liberty", "item": f"{p}/{c}", "error": text}

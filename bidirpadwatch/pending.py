@@ -114,7 +114,9 @@ def row_faults(key, reason):
 def check(rows, omitted, pads):
     """Lines that fail the guard, and the presence rows of pads that the run did not extract.
 
-    A presence row of a pad outside the run cannot be matched with it, so it
+    A presence row of a pad in the run must carry the error of its omission
+    word for word, so a stale figure or one from another column fails. A
+    presence row of a pad outside the run cannot be matched with it, so it
     must name the full run that measured its error, and is listed as not
     checked here.
     """
@@ -135,6 +137,9 @@ def check(rows, omitted, pads):
         presence.add(key)
         if key not in omitted:
             failures.append(f"line {number}: {key}: the run left no such part out")
+        elif omitted[key] not in reason:
+            failures.append(f"line {number}: {key}: the reason must carry the error that the run "
+                            f"recorded, exactly as its manifest gives it: {omitted[key]}")
     for key in sorted(set(omitted) - presence):
         failures.append(f"{key} is missing: the run left the part out ({omitted[key]})")
     return failures, outside

@@ -17,6 +17,7 @@ from .ibis.read import COLUMNS as COLUMN_ORDER
 from .jobs import Job
 from .loads import DEFAULT, parse
 from .measure import crossing
+from .runfolder import MARKER, SIGNED, UNSIGNED
 
 # Bounds of the specification
 DELAY_PCT = 5.0
@@ -852,8 +853,6 @@ def plot(traces, results, folder):
 # Command
 # ------------------------------------------------------------------------------
 
-SIGNED = "bidirpadwatch.ibs"
-UNSIGNED = "failed_replay.ibs"
 
 
 def netlist_paths(folder, pads):
@@ -906,7 +905,6 @@ def main(argv):
 
     from .cache import Cache
     from .errors import SimulationError
-    from .extract import MARKER, ngspice_version
     from .jobs import Runner
     from .kit import Kit
     from .pads import PADS, check_pad
@@ -950,7 +948,7 @@ def main(argv):
         models = models_of(run, args.pad, columns)
         netlists = netlist_paths(Path(args.netlists) if args.netlists else run / "netlists", [args.pad])
         kit = Kit()
-        version = ngspice_version()
+        version = spice.ngspice_version()
     except (InputError, ValueError) as error:
         print(f"playback: error: {error}", file=sys.stderr)
         return 2

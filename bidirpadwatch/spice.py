@@ -14,7 +14,7 @@ from string import Template
 
 import numpy as np
 
-from .errors import SimulationError
+from .errors import InputError, SimulationError
 
 NGSPICE = "ngspice"
 LOG = "ngspice.log"
@@ -74,6 +74,15 @@ def environment(extra=None):
     env["OMP_NUM_THREADS"] = "1"
     env.update(extra or {})
     return env
+
+
+def ngspice_version():
+    completed = subprocess.run([NGSPICE, "-v"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True)
+    match = re.search(r"ngspice-\S+", completed.stdout)
+    if completed.returncode != 0 or not match:
+        raise InputError("ngspice did not report its version")
+    return match.group(0)
 
 
 def run_deck(folder, deck="deck.sp", env=None):

@@ -48,7 +48,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def version():
-    return extract.ngspice_version()
+    return spice.ngspice_version()
 
 
 def project(root):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bidirpadwatch import extract
+from bidirpadwatch import extract, spice
 from bidirpadwatch.cli import main
 from bidirpadwatch.corners import CORNERS
 from bidirpadwatch.kit import PDK, Kit
@@ -32,7 +32,7 @@ def bench(tmp_path, monkeypatch):
     work = tmp_path / "work"
     work.mkdir()
     monkeypatch.chdir(work)
-    monkeypatch.setattr(extract, "ngspice_version", accepted)
+    monkeypatch.setattr(spice, "ngspice_version", accepted)
     return work
 
 

@@ -438,6 +438,47 @@ def test_model_moved_to_the_unsigned_file_is_a_drift(tmp_path):
     assert found(second, first) == {(PAD, "-", "[Model]", "file"): ("unsigned", "signed")}
 
 
+BASELINE = Path(__file__).resolve().parent.parent / "baseline"
+BOTH_FILES = "sg13g2_IOPadTriOut16mA"
+
+
+def doubled_max(text, model):
+    """The model's max C_comp and every max [Pulldown] current doubled, in its section of the text."""
+    start = text.index(f"[Model]        {model}\n")
+    end = text.find("\n[Model]", start + 1)
+    section = text[start:end if end > 0 else len(text)].split("\n")
+    inside, count = False, 0
+    for k, line in enumerate(section):
+        words = line.split()
+        if words[:1] == ["C_comp"] or (inside and len(words) == 4 and not line.startswith("|")):
+            section[k] = line[:line.rindex(words[-1])] + f"{2 * si(words[-1]) * 1e15:.6g}f"
+            count += inside
+        inside = (inside or line.strip() == "[Pulldown]") and bool(line.strip())
+    return text[:start] + "\n".join(section) + (text[end:] if end > 0 else ""), count
+
+
+def test_unsigned_copy_of_a_signed_model_is_compared(tmp_path):
+    """A model signed in some columns and unsigned whole: each copy is compared with its own file."""
+    first, second = tmp_path / "a", tmp_path / "b"
+    for run in (first, second):
+        shutil.copytree(BASELINE, run)
+    unsigned = second / "ibis" / "failed_replay.ibs"
+    for name in ("bidirpadwatch.ibs", "failed_replay.ibs"):
+        assert f"[Model]        {BOTH_FILES}\n" in (first / "ibis" / name).read_text(), name
+    text, rows = doubled_max(unsigned.read_text(), BOTH_FILES)
+    unsigned.write_text(text)
+    assert rows >= 20
+
+    drifts = found(first, second)
+    assert (BOTH_FILES, "max unsigned", "C_comp", "-") in drifts
+    a, b = drifts[BOTH_FILES, "max unsigned", "C_comp", "-"]
+    assert b == pytest.approx(2 * a, rel=1e-5)
+    pulldown = [k for k in drifts if k[:3] == (BOTH_FILES, "max unsigned", "[Pulldown]")]
+    assert len(pulldown) >= rows - 2
+    assert {k[1] for k in drifts} == {"max unsigned"}
+    assert found(second, first).keys() == drifts.keys()
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------

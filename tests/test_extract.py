@@ -330,3 +330,52 @@ def test_first_run_needs_no_previous_folder(tmp_path):
     extract.replace_folder(work, out)
     assert (out / "manifest.json").is_file()
     assert sorted(p.name for p in out.parent.iterdir()) == ["first"]
+
+
+# ------------------------------------------------------------------------------
+# Manifest paths
+# ------------------------------------------------------------------------------
+
+BASELINE = Path(__file__).resolve().parent.parent / "baseline" / "manifest.json"
+
+
+def absolute_paths(value, where="manifest"):
+    """Every string in a manifest that names an absolute path, with where it sits."""
+    if isinstance(value, dict):
+        return [found for key, item in value.items() for found in absolute_paths(item, f"{where}.{key}")]
+    if isinstance(value, list):
+        return [found for index, item in enumerate(value) for found in absolute_paths(item, f"{where}[{index}]")]
+    if not isinstance(value, str):
+        return []
+    words = [word.partition("=")[2] if word.startswith("--") else word for word in value.split()]
+    return [f"{where}: {value}"] if any(word.startswith("/") for word in words) else []
+
+
+def test_committed_manifest_holds_no_machine_path():
+    manifest = json.loads(BASELINE.read_text())
+    assert manifest["cache"]["used"] is True
+    assert manifest["cache"]["jobs_served"] == manifest["cached"]
+    assert absolute_paths(manifest) == []
+
+
+@pytest.mark.parametrize("value, found", [
+    ({"cache": "/nowhere/cache"}, ["manifest.cache: /nowhere/cache"]),
+    ({"command": "bidirpadwatch extract --out=/nowhere/r1"}, ["manifest.command: bidirpadwatch extract --out=/nowhere/r1"]),
+    ({"omitted": [{"error": "into 300ohm /x"}]}, ["manifest.omitted[0].error: into 300ohm /x"]),
+    ({"command": "bidirpadwatch extract --out build/ci", "options": "method=gear"}, []),
+])
+def test_absolute_path_finder(value, found):
+    assert absolute_paths(value) == found
+
+
+@pytest.mark.parametrize("form", ["--out", "--out="])
+def test_recorded_command_names_the_run_folder_relative(monkeypatch, tmp_path, form):
+    monkeypatch.chdir(tmp_path)
+    commands = []
+    monkeypatch.setattr(extract, "run", lambda *a, **k: commands.append(k["command"]) or ("report", []))
+    out = str(tmp_path / "runs" / "r1")
+    argv = ["extract", "--pad", PAD.name] + ([form, out] if form == "--out" else [form + out])
+    assert main(argv) == 0
+    expected = "runs/r1" if form == "--out" else "--out=runs/r1"
+    assert expected in commands[0].split()
+    assert absolute_paths({"command": commands[0]}) == []

@@ -104,8 +104,8 @@ def test_row_without_its_kind_s_reason_fails(tmp_path, row):
 # ------------------------------------------------------------------------------
 
 def test_presence_rows_match_omissions_both_ways(tmp_path, capsys):
-    rows = ("padlib:liberty:sg13g2_IOPadOut4mA/slow/present  cell_rise misses by 3.1%\n"
-            "bidirpadwatch:ibis:sg13g2_IOPadOut16mA/typ/present  falling delay -5.2% into 100ohm@iovdd\n")
+    rows = ("padlib:liberty:sg13g2_IOPadOut4mA/slow/present  cell_rise misses by 3.1% between grid points\n"
+            "bidirpadwatch:ibis:sg13g2_IOPadOut16mA/typ/present  delay misses by 5.2% into 100ohm@iovdd\n")
     assert _status(tmp_path, UNBUILT + rows, [LIBERTY_OMISSION, IBIS_OMISSION]) == 0
 
 
@@ -133,7 +133,7 @@ def test_presence_row_outside_the_run_names_its_full_run(tmp_path, capsys):
 
 
 def test_presence_row_of_a_pad_in_the_run_is_matched_even_naming_a_full_run(tmp_path):
-    row = "bidirpadwatch:ibis:sg13g2_IOPadOut16mA/typ/present  falling delay -5.2%, full run\n"
+    row = "bidirpadwatch:ibis:sg13g2_IOPadOut16mA/typ/present  delay misses by 5.2% into 100ohm@iovdd, full run\n"
     assert _status(tmp_path, UNBUILT + row) == 1
     assert _status(tmp_path, UNBUILT + row, [IBIS_OMISSION]) == 0
 
@@ -141,6 +141,27 @@ def test_presence_row_of_a_pad_in_the_run_is_matched_even_naming_a_full_run(tmp_
 def test_presence_row_of_the_other_format_fails(tmp_path):
     row = "bidirpadwatch:ibis:sg13g2_IOPadOut4mA/slow/present  misses by 3.1%\n"
     assert _status(tmp_path, row, [LIBERTY_OMISSION]) == 1
+
+
+TYP = {"format": "ibis", "item": "sg13g2_IOPadOut16mA/typ",
+       "error": "delay misses by -5.4% (-45.2 ps) into 300ohm, falling edge, bound 5% or 2 ps"}
+MAX = {"format": "ibis", "item": "sg13g2_IOPadOut16mA/max",
+       "error": "delay misses by -7.1% (-38.4 ps) into 300ohm, falling edge, bound 5% or 2 ps"}
+TYP_ROW = "bidirpadwatch:ibis:sg13g2_IOPadOut16mA/typ/present  "
+MAX_ROW = "bidirpadwatch:ibis:sg13g2_IOPadOut16mA/max/present  " + MAX["error"] + "\n"
+
+
+@pytest.mark.parametrize("reason, status", [
+    ("delay misses by -0.1% (-0.3 ps) into 5pF", 1),                                     # stale
+    ("delay misses by -7.1% (-38.4 ps) into 300ohm, falling edge, bound 5% or 2 ps", 1),  # max column's
+    ("delay misses by -5.4% (-45.2 ps) into 300ohm, falling edge", 1),                     # cut short
+    ("delay misses by -5.4% (-45.2 ps) into 300ohm, falling edge, bound 5% or 2 ps; the model stands "
+     "in ibis/failed_replay.ibs", 0),
+])
+def test_presence_row_carries_the_recorded_error_exactly(tmp_path, capsys, reason, status):
+    assert _status(tmp_path, TYP_ROW + reason + "\n" + MAX_ROW, [TYP, MAX]) == status
+    out = capsys.readouterr().out
+    assert ("recorded, exactly as its manifest gives it: " + TYP["error"] in out) == bool(status)
 
 
 def test_presence_row_without_its_error_fails(tmp_path, capsys):

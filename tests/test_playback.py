@@ -19,6 +19,7 @@ from bidirpadwatch.jobs import Runner
 from bidirpadwatch.kit import Kit
 from bidirpadwatch.loads import parse
 from bidirpadwatch.pads import PADS, SUPPLIES, Pad
+from bidirpadwatch.runfolder import SIGNED
 from bidirpadwatch.playback import (CAP_HOLD, CAP_RAMP, PLATEAU_LEAST, PLATEAU_SHARE, PLATEAU_SLOPE,
                                     SETTLE_QUIET, SETTLE_SHARE, Capacitance, ColumnModel, Delay, IvPoint,
                                     Replay)
@@ -649,7 +650,7 @@ def test_models_of_refuses_a_garbled_number(tmp_path):
     folder = tmp_path / "run" / "ibis"
     folder.mkdir(parents=True)
     text = CLEAN.replace("1.21             13.3792m", "1.21             13.3792q")
-    (folder / playback.SIGNED).write_text(text)
+    (folder / SIGNED).write_text(text)
     with pytest.raises(InputError, match="13.3792q"):
         playback.models_of(tmp_path / "run", CLEAN_MODEL, ["typ"])
 

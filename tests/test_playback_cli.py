@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from bidirpadwatch import extract
+from bidirpadwatch import spice
 from bidirpadwatch.cli import main
 
 CASES = Path(__file__).parent / "cases"
@@ -22,7 +22,7 @@ def accepted():
 @pytest.fixture
 def run(tmp_path, monkeypatch):
     """A run folder whose signed file holds one model, with its netlists."""
-    monkeypatch.setattr(extract, "ngspice_version", accepted)
+    monkeypatch.setattr(spice, "ngspice_version", accepted)
     folder = tmp_path / "run"
     (folder / "ibis").mkdir(parents=True)
     (folder / "netlists").mkdir()
