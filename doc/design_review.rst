@@ -352,12 +352,13 @@ fixed at their cause, or stand on ``signoff/pending`` with their figures.
      - Fix
      - Covered by
    * - T1
-     - ``signoff``'s logic check pulls a pad in high impedance through 8.8 uS
-       for 28 ns, sized for a load of a few fF. The pad's own 0.16 pF reaches
-       only 2.691 V and 0.610 V at typ (CI run of commit 54ef85f), so the
-       check fails every corner of sg13g2_IOPadTriOut16mA. A run with step_ns
-       of 40 lowered the conductance with the window and left the levels
-       within 7 mV of these at every corner.
+     - ``signoff``'s logic check pulls a pad in high impedance through a
+       conductance and window sized for a load of a few fF (42.8 uS for
+       5.8 ns at typ, figures of V6). The pad's own 0.16 pF reaches only
+       2.691 V and 0.610 V at typ (CI run of commit 54ef85f), so the check
+       fails every corner of sg13g2_IOPadTriOut16mA. A run with step_ns of 40
+       lowered the conductance with the window and left the levels within
+       7 mV of these at every corner.
      - medium
      - None in the design. The item stands in ``signoff/pending`` as a
        ``tool:`` row, and the three-state function is checked by the
@@ -461,3 +462,123 @@ of sg13g2_IOPadTriOut4mA. The NMOS fault replays the clean models of
      - Delay
      - +7.3% into 200 ohm to 1.2 V, rising edge, every column, 1.46 times the
        bound
+
+5 Findings on the second review
+===============================
+
+The landing of commit 78e04fc was run on a clean clone with an empty HOME and
+its written files and code were probed with cases of the review's own choice,
+including a random draw of code faults (seed 20261221). The defects below were
+found and fixed at their cause, except V9, whose cause lies outside the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ``diff`` kept the first copy of each model name, so a model standing
+       in both the signed and the unsigned file was compared only in its
+       signed columns. In a copy of ``baseline/``, the max C_comp of
+       sg13g2_IOPadTriOut16mA in ``failed_replay.ibs`` doubled (154.206f to
+       308.412f) and its 24 max [Pulldown] rows doubled gave ``diff: PASS``.
+     - high
+     - Models are keyed by file and name. The signed copies are compared
+       with each other, and so are the unsigned copies, whose drifts carry
+       the word unsigned. A model that moved between the files is still a
+       drift.
+     - ``tests/test_diff.py``, test_unsigned_copy_of_a_signed_model_is_compared
+       (the case above: 24 drifts, the C_comp and 23 rows, because the row at
+       0 V moves by 7 fA, inside the 0.1 mA floor).
+   * - V2
+     - The pending guard took any measured figure in a presence row. A row for
+       sg13g2_IOPadOut16mA/typ rewritten as "delay misses by -0.1% (-0.3 ps)
+       into 5pF" passed.
+     - high
+     - For a pad of the run, the reason must carry the error that the run's
+       manifest records, word for word.
+     - ``tests/test_pending.py``: a stale figure, the max column's figure, a
+       figure cut short, and the right one.
+   * - V3
+     - ``tests/test_disable_arc.py`` took the edge-to-driver mapping from the
+       product's own table, so a copy with the pair exchanged passed all its
+       tests.
+     - medium
+     - The test holds the mapping of README section 6 and builds its second
+       run from it.
+     - ``tests/test_disable_arc.py``, which applies
+       ``tests/faults/disable_edges_exchanged.patch`` to a copy and requires
+       both comparisons to fail there.
+   * - V4
+     - The first lines of ``tests/faults/clamp_subtracted_twice.patch``
+       claimed tens of mA at -iovdd, where sg13g2_IOPadTriOut4mA carries
+       9.4 mA at -3.3 V and the catch is made at +6.76 V.
+     - low
+     - The lines say where the current and the catch are.
+     - The patch itself.
+   * - V5
+     - ``baseline/manifest.json`` recorded the cache folder of the machine
+       that made it as an absolute path.
+     - medium
+     - The manifest records that the cache was used and how many jobs it
+       served, and the command with its paths relative to the folder it ran
+       in. The baseline is renewed.
+     - ``tests/test_extract.py``: no value of the committed manifest names an
+       absolute path, the path finder on each kind of value, and an absolute
+       ``--out`` recorded relative in both spellings.
+   * - V6
+     - The ``tool:`` row on the logic check of sg13g2_IOPadTriOut16mA quoted a
+       pull of 8.8 uS for 28 ns. The decks that ``signoff`` wrote pull through
+       42.8 uS for 5.8 ns at typ, 23.9 uS for 10.4 ns at slow and 64.3 uS for
+       3.9 ns at fast.
+     - low
+     - The row gives the figures of those decks and the run that wrote them.
+       The conductance times the window is 0.248 pF at every corner, so a pin
+       above about 0.11 pF cannot come within 10% of a rail, and the pad pin
+       measures 0.152 pF to 0.168 pF. The conclusion stands.
+     - The ``tool:`` row of ``signoff/pending``, from
+       ``build/signoff/padlib/models/sg13g2_IOPadTriOut16mA/*/logic.sp`` of
+       the CI run of commit 78e04fc.
+   * - V7a
+     - With ``arcs.slews[i + 1]`` changed to ``arcs.slews[i + 0]`` in the
+       disable branch of ``centre_misses``, the written values stayed right,
+       the grid grew denser and the reported between-point error moved from
+       4-5% to 40-46% of the bound. No check compared that figure.
+     - medium
+     - A second simulation of one disable interval gives the between-point
+       error from the second deck alone, and the reported error must agree
+       with it within 0.3 ps.
+     - ``tests/test_disable_arc.py``, which applies
+       ``tests/faults/disable_centre_one_side.patch`` to a copy, where
+       cell_rise reports 21.02 ps against 1.53 ps from the second run.
+   * - V7b
+     - With ``<`` changed to ``<=`` in the least-swing test of a V-T
+       waveform, nothing changed, because no test sat at the limit.
+     - low
+     - A swing of exactly 1% of iovdd is accepted and one of 0.999% is
+       refused, in both directions.
+     - ``tests/test_vt_method.py``, test_least_swing.
+   * - V8
+     - ``extract`` imported ``playback`` and ``report``, and ``playback``
+       imported ``extract`` back for the run-folder marker and the ngspice
+       version.
+     - low
+     - The file names of a run folder are in ``runfolder.py`` and the
+       version query is in ``spice.py``, below both.
+     - ``tests/test_imports.py``: no import circle in the package, with a
+       circle inside a function and one through a subpackage found in
+       small cases.
+   * - V9
+     - The written iovdd leakage is 3 to 26 times the kit's in every state,
+       while the vdd leakage agrees within 2%.
+     - medium
+     - None in the bench. The split of README section 6 puts almost all of
+       it in the soft breakdown term of the kit's darea diode model, about
+       452 pA per junction at 3.3 V whatever its area, and 98 pW per state
+       in ngspice's gmin. The written values stay as simulated.
+     - ``bench/leakage_split.py`` on sg13g2_IOPadOut4mA at typ, run on
+       commit 5d22b56, with its figures in README section 6.

@@ -69,7 +69,7 @@ enforces these rules, and CI fails when it fails.
 | `bidirpadwatch:tool:ITEM` | `tool:` | A fault of `signoff` itself, with what was seen |
 | `bidirpadwatch:peer:MODEL/TABLE/LINE` | | One disagreement of the peer parser |
 | `bidirpadwatch:miss:CASE` | | A test case or probe that fails, kept as a listed miss |
-| `padlib:liberty:PAD/CORNER/present`, `bidirpadwatch:ibis:PAD/COLUMN/present` | the measured error | A part left out of the written files, which must match an omission in the run's manifest, and the reverse |
+| `padlib:liberty:PAD/CORNER/present`, `bidirpadwatch:ibis:PAD/COLUMN/present` | the measured error | A part left out of the written files, which must match an omission in the run's manifest, and the reverse. For a pad of the run the reason carries the error exactly as the manifest records it, and for a pad outside it the reason names the full run that measured it |
 
 ## 3 Commands
 
@@ -183,7 +183,11 @@ table. Tables on different row grids are compared at the union of both grids
 by linear interpolation (bilinear for Liberty), so a row that moved is not a
 drift by itself. A table, column, pad, arc, library or `when` state present in
 one run and missing in the other is a drift, and so is a model that moved
-between the signed and the unsigned file. The tolerances are listed below.
+between the signed and the unsigned file. A model can stand in both files,
+signed in the columns that passed and unsigned whole, so each copy is compared
+with the copy in the same file of the other run, and the drifts of an unsigned
+copy carry the word unsigned after the column. The tolerances are listed
+below.
 
 | Table | Tolerance |
 |---|---|
@@ -242,7 +246,10 @@ The pad pin of a three-state pad carries its capacitance, taken as the
 charge over a 0 to iovdd ramp of the pad with c2p_en low. c2p_en carries its
 capacitance with c2p low. `signoff` does not simulate the disable arc, so
 `tests/test_disable_arc.py` compares its delay and transition at one point
-with a second ngspice run. The kit's disable transition tables equal its delay
+with a second ngspice run, and the between-point error that grid refinement
+reports for one slew interval with the same error taken from the second run
+alone (within 0.3 ps, because the two decks' delays differ by at most 0.1 ps
+at any slew of sg13g2_IOPadTriOut16mA at typ). The kit's disable transition tables equal its delay
 tables entry by entry, so they hold no transition, and `kitcompare` compares
 the disable delays only and says so on the disable line.
 
@@ -257,6 +264,37 @@ checked. The iovdd figure is the power of the iovdd source.
 The vdd figure is the power of the vdd source plus that of the c2p and c2p_en
 sources, because those pins are driven from the core vdd rail in the chip. The
 group without a `when` condition holds the mean of the states.
+
+The written iovdd leakage is 3.5 to 26 times the kit's in every state at typ,
+while the vdd figures agree within 2% (`kitcompare` in the CI run of commit
+78e04fc). `bench/leakage_split.py` feeds every device of the flat pad from
+iovdd through a 0 V source of its own group, so the groups' currents add up to
+the supply's. The table below gives its split for sg13g2_IOPadOut4mA at typ,
+from its run on commit 5d22b56.
+
+| State | Group and path of the iovdd current | Current | Power |
+|---|---|---|---|
+| !c2p&!pad | Level shifter, on through ngate into the gate antenna diode of the output NMOS | 463.0 pA | 1527.9 pW |
+| !c2p&!pad | ESD diodes to iovdd, gmin only | 19.8 pA | 65.3 pW |
+| !c2p&!pad | Output transistors | 5.1 pA | 16.8 pW |
+| !c2p&!pad | Total (kit 172.8 pW) | 487.9 pA | 1610.0 pW |
+| c2p&pad | Output PMOS, on through the pad into the two ESD diodes to iovss | 924.1 pA | 3049.4 pW |
+| c2p&pad | Gate antenna diodes of the output PMOS, gmin only | 9.9 pA | 32.7 pW |
+| c2p&pad | Level shifters | 2.4 pA | 7.8 pW |
+| c2p&pad | Total (kit 118.8 pW) | 936.3 pA | 3089.9 pW |
+
+Almost all of it is the soft breakdown term of the kit's darea diode model
+(bv 11.64 V, ibv 345.8 nA, nbv 48.9). At 3.3 V of reverse bias each darea
+junction draws about 452 pA beyond its gmin current in ngspice, 451.95 pA in
+the 0.31 um2 gate antenna diode and 452.07 pA in each 35 um2 ESD diode, so the
+term does not scale with area. The term ibv exp(-(bv - 3.3 V)/(nbv Vt)) at
+25 C, with bv moved by its tcv, comes to 452.07 pA. Every other junction
+carries only gmin current (3.3 pA at 3.3 V). With bv, ibv and nbv taken out of the antenna models the same run
+gives 118.6 pW and 106.3 pW, and with gmin lowered from 1e-12 S to 1e-15 S it
+gives 1512.1 pW and 2992.0 pW. The kit's own antenna subcircuits in place of
+the tt = 0 copies give the totals above to every printed digit, so no change
+made by the bench plays a part. The written values are left as simulated,
+because they are what ngspice gives with the kit's models.
 
 ## 7 Result cache
 
@@ -289,7 +327,7 @@ A run folder holds the following files.
 
 | Path | Contents |
 |---|---|
-| `manifest.json` | Pads, corners, simulator options, ngspice version, the hash of every kit file read and of every generated netlist, jobs run and taken from the cache, and every part left out of the written files with its error |
+| `manifest.json` | Pads, corners, simulator options, ngspice version, the hash of every kit file read and of every generated netlist, jobs run, whether the cache was used and how many jobs it served, and every part left out of the written files with its error. It holds no absolute path, so the command is recorded with its paths relative to the folder it ran in |
 | `netlists/` | Generated pad netlists, each with a header naming its changes to the kit's circuit |
 | `jobs/` | One folder per ngspice run with its deck, `.spiceinit` copy, log and outputs |
 | `ibis/bidirpadwatch.ibs` | The signed IBIS 5.1 file, one [Model] per pad that passed replay, columns in typ, min, max order |
@@ -318,7 +356,7 @@ The repository is laid out as follows.
 | `bidirpadwatch/` | The package, with SPICE deck templates in `decks/` |
 | `baseline/` | The committed run folder of the CI sample: manifest, IBIS files and Liberty libraries, each saying which run made it |
 | `synth/` | Small pad-ring design and the Yosys script that maps it with a written library |
-| `bench/` | Cache benchmark and the falling-edge study's script, neither run in CI |
+| `bench/` | Cache benchmark, the falling-edge study's script and the iovdd leakage split, none run in CI |
 | `signoff/` | `padlib.toml`, the locked `padlib.limits.toml` and `pending` |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | Own test inputs, files taken from elsewhere, and the planted-fault patches of `signoff/padlib.toml` |
 | `.ci/` | `run`, the CI script, and `sample.sh`, which extracts the CI sample for CI and for every fault build |
