@@ -41,8 +41,9 @@ MAX_STEP       = 4e-12          # s
 # Limits
 SHARE          = 0.02
 FLOOR          = 2e-12          # s
-# The two decks' delays differ by -0.10 to +0.09 ps point by point, so a centre
-# error may move by 0.2 ps; a one-sided centre moves it by 19 ps or more here.
+# The two decks' figures differ by 0.05 ps at most at slew 0.33, and their
+# centre errors between 0.33 and 0.64 by 0.035 ps (this module's printed
+# figures, commit 471e3b6); a one-sided centre moves the error by 19 ps.
 CENTRE_ERROR   = 0.3e-12        # s
 FAULT_TIMEOUT  = 900            # s
 

@@ -248,8 +248,10 @@ capacitance with c2p low. `signoff` does not simulate the disable arc, so
 `tests/test_disable_arc.py` compares its delay and transition at one point
 with a second ngspice run, and the between-point error that grid refinement
 reports for one slew interval with the same error taken from the second run
-alone (within 0.3 ps, because the two decks' delays differ by at most 0.1 ps
-at any slew of sg13g2_IOPadTriOut16mA at typ). The kit's disable transition tables equal its delay
+alone, within 0.3 ps. In the test's run on commit 471e3b6 the two errors of
+sg13g2_IOPadTriOut16mA at typ differed by 0.035 ps at most, and the one-sided
+centre of its fault patch moved the reported cell_rise error from 1.57 ps to
+21.02 ps. The kit's disable transition tables equal its delay
 tables entry by entry, so they hold no transition, and `kitcompare` compares
 the disable delays only and says so on the disable line.
 
