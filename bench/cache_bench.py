@@ -45,8 +45,8 @@ def main():
         ("pad, corners, workers", f"{args.pad}, {args.corners}, {args.jobs}"),
         ("cold wall time", f"{cold_wall:.1f} s"),
         ("warm wall time", f"{warm_wall:.2f} s ({ratio:.2%} of cold, target below {WARM_TARGET:.0%})"),
-        ("jobs run cold", f"{cold['ran']} of {cold['ran'] + cold['cached']}"),
-        ("jobs run warm", f"{warm['ran']} of {warm['ran'] + warm['cached']}"),
+        ("jobs run cold", f"{cold['ran']} of {cold['ran'] + cold['cache']['jobs_served']}"),
+        ("jobs run warm", f"{warm['ran']} of {warm['ran'] + warm['cache']['jobs_served']}"),
         ("ngspice CPU seconds cold", f"{cold['ngspice_cpu_seconds']:.1f} s"),
         ("pool efficiency", f"{efficiency:.3f} (target at least {EFFICIENCY_TARGET})"),
     ]

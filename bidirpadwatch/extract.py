@@ -448,7 +448,7 @@ def run(pad_text, corner_text, out, workers=2, options=DEFAULT_OPTIONS, command=
         manifest.update(finished=datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
                         wall_seconds=round(time.time() - started, 1),
                         jobs={"ibis": count, "replay": replay_jobs, "liberty": len(first) - count + arc_jobs},
-                        ran=tally.run, cached=tally.cached, ngspice_cpu_seconds=round(tally.cpu, 1),
+                        ran=tally.run, ngspice_cpu_seconds=round(tally.cpu, 1),
                         cache={"used": True, "jobs_served": tally.cached},
                         omitted=[{"format": "ibis", "item": f"{p}/{c}", "error": "; ".join(lines)}
                                  for (p, c), lines in ibis_missed.items()]

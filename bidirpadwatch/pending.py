@@ -73,6 +73,9 @@ def omissions(run):
         content = json.loads(manifest.read_text())
         keys = {}
         for entry in content["omitted"]:
+            # an empty error would sit inside every reason
+            if not isinstance(entry["error"], str) or not entry["error"].strip():
+                raise PendingError(f"{manifest}: the omission {entry['item']} records no error")
             keys[PRESENCE[entry["format"]].format(item=entry["item"])] = entry["error"]
         pads = [str(pad) for pad in content["pads"]]
     except (ValueError, KeyError, TypeError) as error:

@@ -853,8 +853,6 @@ def plot(traces, results, folder):
 # Command
 # ------------------------------------------------------------------------------
 
-
-
 def netlist_paths(folder, pads):
     from .pads import PADS
 

@@ -77,6 +77,8 @@ def environment(extra=None):
 
 
 def ngspice_version():
+    if shutil.which(NGSPICE) is None:
+        raise InputError(f"{NGSPICE} is not on PATH")
     completed = subprocess.run([NGSPICE, "-v"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                text=True)
     match = re.search(r"ngspice-\S+", completed.stdout)

@@ -447,14 +447,15 @@ def doubled_max(text, model):
     start = text.index(f"[Model]        {model}\n")
     end = text.find("\n[Model]", start + 1)
     section = text[start:end if end > 0 else len(text)].split("\n")
-    inside, count = False, 0
+    inside, currents = False, []
     for k, line in enumerate(section):
         words = line.split()
         if words[:1] == ["C_comp"] or (inside and len(words) == 4 and not line.startswith("|")):
             section[k] = line[:line.rindex(words[-1])] + f"{2 * si(words[-1]) * 1e15:.6g}f"
-            count += inside
+            if inside:
+                currents.append(si(words[-1]))
         inside = (inside or line.strip() == "[Pulldown]") and bool(line.strip())
-    return text[:start] + "\n".join(section) + (text[end:] if end > 0 else ""), count
+    return text[:start] + "\n".join(section) + (text[end:] if end > 0 else ""), currents
 
 
 def test_unsigned_copy_of_a_signed_model_is_compared(tmp_path):
@@ -465,16 +466,17 @@ def test_unsigned_copy_of_a_signed_model_is_compared(tmp_path):
     unsigned = second / "ibis" / "failed_replay.ibs"
     for name in ("bidirpadwatch.ibs", "failed_replay.ibs"):
         assert f"[Model]        {BOTH_FILES}\n" in (first / "ibis" / name).read_text(), name
-    text, rows = doubled_max(unsigned.read_text(), BOTH_FILES)
+    text, currents = doubled_max(unsigned.read_text(), BOTH_FILES)
     unsigned.write_text(text)
-    assert rows >= 20
+    assert len(currents) >= 20
 
     drifts = found(first, second)
     assert (BOTH_FILES, "max unsigned", "C_comp", "-") in drifts
     a, b = drifts[BOTH_FILES, "max unsigned", "C_comp", "-"]
     assert b == pytest.approx(2 * a, rel=1e-5)
     pulldown = [k for k in drifts if k[:3] == (BOTH_FILES, "max unsigned", "[Pulldown]")]
-    assert len(pulldown) >= rows - 2
+    # a doubled current moves by itself, a drift wherever that passes the 0.1 mA floor
+    assert len(pulldown) == sum(abs(current) > 1e-4 for current in currents)
     assert {k[1] for k in drifts} == {"max unsigned"}
     assert found(second, first).keys() == drifts.keys()
 

@@ -354,7 +354,7 @@ def absolute_paths(value, where="manifest"):
 def test_committed_manifest_holds_no_machine_path():
     manifest = json.loads(BASELINE.read_text())
     assert manifest["cache"]["used"] is True
-    assert manifest["cache"]["jobs_served"] == manifest["cached"]
+    assert manifest["ran"] + manifest["cache"]["jobs_served"] == sum(manifest["jobs"].values())
     assert absolute_paths(manifest) == []
 
 

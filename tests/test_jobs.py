@@ -11,7 +11,7 @@ import pytest
 
 from bidirpadwatch import jobs, netlist, pads, spice
 from bidirpadwatch.corners import CORNERS
-from bidirpadwatch.errors import SimulationError
+from bidirpadwatch.errors import InputError, SimulationError
 from bidirpadwatch.kit import Kit
 
 DECKS = Path(__file__).parent / "cases" / "decks"
@@ -210,6 +210,12 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "NGSPICE", "ngspice-nowhere")
     error = failure(lambda: spice.run_deck(tmp_path))
     assert "not on PATH" in error.message
+
+
+def test_missing_ngspice_has_no_version(monkeypatch):
+    monkeypatch.setattr(spice, "NGSPICE", "ngspice-nowhere")
+    with pytest.raises(InputError, match="ngspice-nowhere is not on PATH"):
+        spice.ngspice_version()
 
 
 # ------------------------------------------------------------------------------

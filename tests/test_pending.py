@@ -184,7 +184,11 @@ def test_garbled_row_fails(tmp_path, text):
                                       json.dumps({"omitted": []}),
                                       json.dumps({"omitted": ["a/b"], "pads": []}),
                                       json.dumps({"omitted": [{"format": "spef", "item": "a/b",
-                                                               "error": "1%"}], "pads": []})])
+                                                               "error": "1%"}], "pads": []}),
+                                      json.dumps({"omitted": [{"format": "ibis", "item": "a/typ",
+                                                               "error": " "}], "pads": ["a"]}),
+                                      json.dumps({"omitted": [{"format": "ibis", "item": "a/typ",
+                                                               "error": 5.4}], "pads": ["a"]})])
 def test_garbled_manifest_fails(tmp_path, manifest):
     path = _list(tmp_path, UNBUILT)
     run = _run(tmp_path, [])

@@ -291,9 +291,9 @@ junction draws about 452 pA beyond its gmin current in ngspice, 451.95 pA in
 the 0.31 um2 gate antenna diode and 452.07 pA in each 35 um2 ESD diode, so the
 term does not scale with area. The term ibv exp(-(bv - 3.3 V)/(nbv Vt)) at
 25 C, with bv moved by its tcv, comes to 452.07 pA. Every other junction
-carries only gmin current (3.3 pA at 3.3 V). With bv, ibv and nbv taken out of the antenna models the same run
-gives 118.6 pW and 106.3 pW, and with gmin lowered from 1e-12 S to 1e-15 S it
-gives 1512.1 pW and 2992.0 pW. The kit's own antenna subcircuits in place of
+carries only gmin current (3.3 pA at 3.3 V). With bv, ibv and nbv taken out
+of the antenna models the same run gives 118.6 pW and 106.3 pW, and with gmin
+lowered from 1e-12 S to 1e-15 S it gives 1512.1 pW and 2992.0 pW. The kit's own antenna subcircuits in place of
 the tt = 0 copies give the totals above to every printed digit, so no change
 made by the bench plays a part. The written values are left as simulated,
 because they are what ngspice gives with the kit's models.
